@@ -1,0 +1,157 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    review findings of the Krimar plan
+.. ----------------------------------------------------------------------------
+
+=========================
+Krimar design review
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by readers who had no part in it.
+They worked concrete cases through it by hand, and no simulation was run in
+the review. The table below keeps each finding, its severity, the fix that
+was taken, and the test or run that covers it now. A run named here is a
+bench of ``signoff/krimar.toml``; "schematic" means the xschem leaves with
+estimated wire loads, since no block is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Open fuse on the high tap at ff_hot_rwcs: the bleeder carries 2 to 4 uA
+       and the fuse node reaches 0.28 to 0.32 V.
+     - serious
+     - V_T of 80 mV (R_ref 4 kOhm), R_b of 4 R_ref, clamps and replica at
+       L of 1 um and inversion coefficient of at most 0.3.
+     - Bench ``clamp``, all three taps from intact to open and a leg
+       turn-on step, at ff_hot and ff_hot_rwcs (row fuse_voltage), and once
+       at ff, 1.08 V, 125 C outside CI (sense_legs notes).
+   * - R2
+     - read_en released during a read, or pulsed for one period, turns the
+       legs off in FLUSH and SENSE.
+     - serious
+     - leg_en = read_en OR busy, where busy also covers both synchroniser
+       stages.
+     - Bench ``read``: its last read is a one-period read_en pulse.
+   * - R3
+     - A NAND SR latch after a PMOS StrongARM reads every fuse as blown, and
+       sampling cmp_q on the strobe edge is a hold race.
+     - serious
+     - NOR SR latch; cmp_q is registered on the falling clk edge half a period
+       after the strobe.
+     - Benches ``read`` and ``taps``: a fuse at 0.9 reads 0, the first read
+       after reset included.
+   * - R4
+     - A margin read stepping low, normal, high takes 650 to 700 ns to data;
+       mode pins that change near an edge split the state.
+     - serious
+     - The normal tap is sensed first; only read_en is synchronised, and the
+       mode pins are taken when a read starts (see M5).
+     - Bench ``latency``, single and margin mode, at every corner (row
+       read_latency).
+   * - R5
+     - With phases gated by cds_en, the CMFB is refreshed twice before the
+       first strobe and the output common mode starts near 0.13 V.
+     - serious
+     - Phases and CMFB run whenever clk runs; cds_en gates only lclk; the
+       preamplifier presets its common-mode levels while rst_n is low.
+     - Every whole-path bench starts from power-up and reset and counts its
+       first read; bench ``stability`` prints the common-mode error at the
+       first strobe (cm_settle_mv) at every corner.
+   * - R6
+     - The offset budget assumed an ideal gain, bench mirrors with mismatch,
+       and a fuse set from the nominal R_ref: 2.5 to 4.4 mV.
+     - serious
+     - StrongARM inputs of at least 2 um2, bench mirrors with mm_ok = 0,
+       R_ref measured per sample from its own ladder, rppd units of at
+       least 25 um2.
+     - Bench ``offset``, 30 samples at each of four corners (rows offset and
+       offset_stretch).
+   * - R7
+     - CI time: a fault on the offset row, and benches that carry the
+       sequencer, take 25 to 40 minutes.
+     - serious
+     - Faults aim at short rows; the offset bisection takes seven reads in
+       one ngspice session; tap cases run back to back.
+     - README section 5 records the measured bench and CI times.
+   * - R8
+     - Summing nodes at 0.30 V and outputs at 0.35 V cannot both hold in a
+       unity-gain reset.
+     - serious
+     - Capacitive reset: the summing nodes are never tied to the outputs, so
+       each has its own common-mode level (see M1).
+     - Rows reset_phase_margin, offset and read_normal_tap at ss_cold; the
+       OTA operating point at ss_cold in the preamplifier notes.
+   * - R9
+     - Two non-dominant poles at three times the unity-gain frequency leave
+       56 degrees in reset.
+     - minor
+     - Excess phase of all non-dominant poles held to 25 degrees.
+     - Rows reset_phase_margin and cmfb_phase_margin.
+
+2 Second review
+===============
+
+A second reading of the plan found the cases below. Each is kept here in
+short form with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The plan's reset tied each summing node to its output, a direct reset,
+       so the capacitive-reset technique could be missing while the rows
+       pass.
+     - serious
+     - Capacitive reset: a hold capacitor closes the OTA loop in phi1 through
+       a summing-node switch on phi1a; it is precharged to the summing-node
+       level in phi2, which sets that level. The reset-phase loop has a
+       feedback factor of Chold/(Chold + C1 + C2 + Cp).
+     - Bench ``stability`` measures that loop; the preamplifier notes give
+       the charge equations.
+   * - M2
+     - cds_en decoded from SENSE falls one clock-to-output delay after the
+       strobe edge, so lclk is a runt.
+     - serious
+     - cds_en is a falling-edge register, high from mid-SENSE to
+       mid-CAPTURE; the offset bench drives clockgen with the same
+       waveform.
+     - Benches ``read``, ``taps`` and ``offset``.
+   * - M3
+     - A short read_en pulse turns the legs off before the read starts, and
+       the reference leg cannot settle in time.
+     - serious
+     - busy covers both synchroniser stages; two cycles (SETTLE and FLUSH)
+       precede SENSE; the legs settle within 62 ns (sense_legs notes).
+     - Bench ``read`` (one-period pulse); the offset bench starts with the
+       legs off.
+   * - M4
+     - A read repeated because read_en was still high can be taken for the
+       result of the next tap.
+     - serious
+     - busy is a pin; read_en may rise, and tap_sel and margin_en may change,
+       only while busy is low.
+     - Benches ``taps`` and ``read`` keep the rule; the sequencer's own
+       bench is not built yet (signoff/pending).
+   * - M5
+     - tap_sel or margin_en raised with read_en can be synchronised one
+       cycle later than read_en.
+     - serious
+     - Only read_en is synchronised; tap_sel and margin_en are taken from
+       the pins when the read starts, two or more periods later.
+     - Bench ``taps`` changes tap_sel with the rise of read_en; the
+       sequencer's own bench is not built yet (signoff/pending).

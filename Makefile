@@ -72,6 +72,7 @@ run: read
 # ------------------------------------------------------------------------------
 
 tests:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -19,6 +19,12 @@ vm_ref   iref_m  iref  0
 xi_clamp iclamp  vbench bench_isrc i=20u
 xi_bias  ibias   vbench bench_isrc i=10u
 
+* Pins of the bench currents: pad, ESD and 100 um of wire
+cp_read  iread  0 0.2p
+cp_ref   iref   0 0.2p
+cp_clamp iclamp 0 0.2p
+cp_bias  ibias  0 0.2p
+
 * Logic through kit inverters (sources carry the complements)
 * One read: reset until 75 ns, the legs on at 100 ns, three flush cycles,
 * SENSE from 250 ns, strobe at 300 ns. cds_en is high from mid-SENSE to

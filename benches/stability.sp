@@ -74,22 +74,26 @@ vprobe_hn  xdut.hn  ret_hn dc 0 ac 0
 iprobe_hp  0 ret_hp dc 0 ac 0
 iprobe_hn  0 ret_hn dc 0 ac 0
 
-cbench_cp  ret_cm   outp 1e-18
-cbench_cn  ret_cm   outn 1e-18
+cbench_cp  ret_cm   xdut.cp 1e-18
+cbench_cn  ret_cm   xdut.cn 1e-18
 vprobe_cm  xdut.cmfb ret_cm dc 0 ac 0
 iprobe_cm  0 ret_cm dc 0 ac 0
 
 * The summing nodes and the CMFB node have no DC path in the phi1 state.  The
 * 1 MH inductors give them one for the operating point and are open in the
 * AC band (63 GOhm at 10 kHz, 200 times the reactance of a 50 fF Chold).
-* At DC each half is tied in unity gain, and the CMFB node is driven so that
-* the output common mode equals vcm, which is where the switched CMFB holds
-* it.  In the start-up run the inductors carry under a picoampere.
-ldc_hp outp ret_hp 1e6
-ldc_hn outn ret_hn 1e6
+* At DC each half is tied in unity gain with the summing node shifted down
+* from the output by oref - xref, and the CMFB node is driven so that the
+* output common mode equals oref.  This is where the precharge and the
+* switched CMFB hold the two levels.  In the start-up run the inductors
+* carry under a picoampere.
+bdc_hp hdc_p 0 v=v(outp) - v(xdut.oref) + v(xdut.xref)
+bdc_hn hdc_n 0 v=v(outn) - v(xdut.oref) + v(xdut.xref)
+ldc_hp hdc_p ret_hp 1e6
+ldc_hn hdc_n ret_hn 1e6
 bavg   out_avg 0 v=(v(outp)+v(outn))/2
 vgain  cm_gain 0 dc 100
-bcmfb  cm_drive 0 v=v(xdut.vbias) + v(cm_gain)*(v(out_avg) - v(xdut.vcm))
+bcmfb  cm_drive 0 v=v(xdut.vbias) + v(cm_gain)*(v(out_avg) - v(xdut.oref))
 ldc_cm cm_drive ret_cm 1e6
 
 .option method=gear reltol=1e-4
@@ -112,8 +116,8 @@ alter vgain dc=100
 op
 let chold_p = @c.xdut.xchp0.c1[capacitance] + @c.xdut.xchp1.c1[capacitance]
 let chold_n = @c.xdut.xchn0.c1[capacitance] + @c.xdut.xchn1.c1[capacitance]
-let csense_p = @c.xdut.xccp0.c1[capacitance] + @c.xdut.xccp1.c1[capacitance]
-let csense_n = @c.xdut.xccn0.c1[capacitance] + @c.xdut.xccn1.c1[capacitance]
+let csense_p = @c.xdut.xccp0.c1[capacitance]
+let csense_n = @c.xdut.xccn0.c1[capacitance]
 alter cbench_hp = $&chold_p
 alter cbench_hn = $&chold_n
 alter cbench_cp = $&csense_p
@@ -123,9 +127,7 @@ alter @c.xdut.xchp1.c1[capacitance] = 1e-18
 alter @c.xdut.xchn0.c1[capacitance] = 1e-18
 alter @c.xdut.xchn1.c1[capacitance] = 1e-18
 alter @c.xdut.xccp0.c1[capacitance] = 1e-18
-alter @c.xdut.xccp1.c1[capacitance] = 1e-18
 alter @c.xdut.xccn0.c1[capacitance] = 1e-18
-alter @c.xdut.xccn1.c1[capacitance] = 1e-18
 
 * differential loop, antisymmetric injection, read on the p half
 alter vprobe_hp acmag=1

@@ -70,10 +70,13 @@ def fuse_steps(slot, start):
 
 def pwl(points, high, low="0"):
     """A PWL of logic levels from (time, bit) steps, with EDGE ramps."""
-    words, level = [f"0 {high if points[0][1] else low}"], points[0][1]
+    words, level, last = [f"0 {high if points[0][1] else low}"], points[0][1], 0.0
     for when, bit in points[1:]:
         if bit == level:
             continue
+        if when < last + EDGE:
+            raise ValueError(f"step at {when * 1e9:.3f} ns lands on the ramp before it")
+        last = when
         words.append(f"{when * 1e9:.3f}n {high if level else low}")
         words.append(f"{(when + EDGE) * 1e9:.3f}n {high if bit else low}")
         level = bit

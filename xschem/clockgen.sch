@@ -91,7 +91,7 @@ C {lab_pin.sym} 620 470 0 1 {name=l53 lab=n1}
 C {lab_pin.sym} 580 500 0 0 {name=l54 lab=phi2}
 C {lab_pin.sym} 620 530 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l56 lab=vss}
-T {delay to the advanced tap, long L} 900 180 0 0 0.3 0.3 {}
+T {delay to the advanced tap, L 0.3} 900 180 0 0 0.3 0.3 {}
 C {sym/pmos.sym} 900 300 0 0 {name=MPD11 model=sg13_lv_pmos w=0.45u l=0.3u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l57 lab=d11}
 C {lab_pin.sym} 880 300 0 0 {name=l58 lab=n1}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1170 370 0 1 {name=l69 lab=e1}
 C {lab_pin.sym} 1130 400 0 0 {name=l70 lab=d11}
 C {lab_pin.sym} 1170 430 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1170 400 0 1 {name=l72 lab=vss}
-T {advance of the early phase, long L} 1400 180 0 0 0.3 0.3 {}
+T {advance, L 0.6, about 0.45 ns at every corner} 1400 180 0 0 0.3 0.3 {}
 C {sym/pmos.sym} 1400 300 0 0 {name=MPD13 model=sg13_lv_pmos w=0.45u l=0.6u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l73 lab=d13}
 C {lab_pin.sym} 1380 300 0 0 {name=l74 lab=e1}
@@ -175,6 +175,7 @@ C {lab_pin.sym} 1880 850 0 0 {name=l118 lab=l1}
 C {lab_pin.sym} 1920 880 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1920 850 0 1 {name=l120 lab=vss}
 T {true and complement drivers, pass gate matches the inverter} 2400 180 0 0 0.3 0.3 {}
+T {drivers 0.6/1.2 for 60 fF of switch gates} 2900 220 0 0 0.2 0.2 {}
 C {sym/nmos.sym} 2400 300 0 0 {name=MNTPHI1A model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l121 lab=phi1a_t}
 C {lab_pin.sym} 2380 300 0 0 {name=l122 lab=vdd}
@@ -276,7 +277,7 @@ C {lab_pin.sym} 620 1370 0 1 {name=l197 lab=n2}
 C {lab_pin.sym} 580 1400 0 0 {name=l198 lab=phi1}
 C {lab_pin.sym} 620 1430 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 620 1400 0 1 {name=l200 lab=vss}
-T {delay to the advanced tap, long L} 900 1080 0 0 0.3 0.3 {}
+T {delay to the advanced tap, L 0.3} 900 1080 0 0 0.3 0.3 {}
 C {sym/pmos.sym} 900 1200 0 0 {name=MPD21 model=sg13_lv_pmos w=0.45u l=0.3u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 1 {name=l201 lab=d21}
 C {lab_pin.sym} 880 1200 0 0 {name=l202 lab=n2}
@@ -297,7 +298,7 @@ C {lab_pin.sym} 1170 1270 0 1 {name=l213 lab=e2}
 C {lab_pin.sym} 1130 1300 0 0 {name=l214 lab=d21}
 C {lab_pin.sym} 1170 1330 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 1170 1300 0 1 {name=l216 lab=vss}
-T {advance of the early phase, long L} 1400 1080 0 0 0.3 0.3 {}
+T {advance, L 0.6, about 0.45 ns at every corner} 1400 1080 0 0 0.3 0.3 {}
 C {sym/pmos.sym} 1400 1200 0 0 {name=MPD23 model=sg13_lv_pmos w=0.45u l=0.6u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 1 {name=l217 lab=d23}
 C {lab_pin.sym} 1380 1200 0 0 {name=l218 lab=e2}
@@ -360,6 +361,7 @@ C {lab_pin.sym} 1880 1750 0 0 {name=l262 lab=l2}
 C {lab_pin.sym} 1920 1780 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 1920 1750 0 1 {name=l264 lab=vss}
 T {true and complement drivers, pass gate matches the inverter} 2400 1080 0 0 0.3 0.3 {}
+T {drivers 0.6/1.2 for 60 fF of switch gates} 2900 1120 0 0 0.2 0.2 {}
 C {sym/nmos.sym} 2400 1200 0 0 {name=MNTPHI2A model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 1 {name=l265 lab=phi2a_t}
 C {lab_pin.sym} 2380 1200 0 0 {name=l266 lab=vdd}

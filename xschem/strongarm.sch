@@ -43,13 +43,15 @@ C {lab_pin.sym} 420 670 0 1 {name=l21 lab=tail_g}
 C {lab_pin.sym} 380 700 0 0 {name=l22 lab=lclk_d}
 C {lab_pin.sym} 420 730 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 700 0 1 {name=l24 lab=vss}
-T {tail} 700 -120 0 0 0.3 0.3 {}
-C {sym/pmos.sym} 800 0 0 0 {name=MT model=sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u spiceprefix=X}
+T {tail} 700 -160 0 0 0.3 0.3 {}
+T {Weak on purpose. It keeps the input overdrive low, so gm/I and the integration gain stay high.} 700 -120 0 0 0.2 0.2 {}
+T {A 2/0.13 tail gave 4 mV offset sigma.} 700 -90 0 0 0.2 0.2 {}
+C {sym/pmos.sym} 800 0 0 0 {name=MT model=sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l26 lab=tail_g}
 C {lab_pin.sym} 820 30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l28 lab=vdd}
-T {input pair, W L = 6 um2 each for 3 mV sigma} 700 220 0 0 0.3 0.3 {}
+T {input pair, 6 um2 each, wide and short for gm/I} 700 220 0 0 0.3 0.3 {}
 C {sym/pmos.sym} 700 300 0 0 {name=MIP model=sg13_lv_pmos w=24u l=0.25u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l29 lab=dn1}
 C {lab_pin.sym} 680 300 0 0 {name=l30 lab=inp}
@@ -60,23 +62,23 @@ C {lab_pin.sym} 1020 270 0 1 {name=l33 lab=dn2}
 C {lab_pin.sym} 980 300 0 0 {name=l34 lab=inn}
 C {lab_pin.sym} 1020 330 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 1020 300 0 1 {name=l36 lab=vdd}
-T {cross-coupled pair} 700 420 0 0 0.3 0.3 {}
-C {sym/pmos.sym} 700 500 0 0 {name=MCP1 model=sg13_lv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
+T {cross-coupled pairs, L 0.3 for their share of the offset} 700 420 0 0 0.3 0.3 {}
+C {sym/pmos.sym} 700 500 0 0 {name=MCP1 model=sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
 C {lab_pin.sym} 720 470 0 1 {name=l37 lab=outn}
 C {lab_pin.sym} 680 500 0 0 {name=l38 lab=outp}
 C {lab_pin.sym} 720 530 0 1 {name=l39 lab=dn1}
 C {lab_pin.sym} 720 500 0 1 {name=l40 lab=vdd}
-C {sym/pmos.sym} 1000 500 0 0 {name=MCP2 model=sg13_lv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
+C {sym/pmos.sym} 1000 500 0 0 {name=MCP2 model=sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 980 500 0 0 {name=l42 lab=outn}
 C {lab_pin.sym} 1020 530 0 1 {name=l43 lab=dn2}
 C {lab_pin.sym} 1020 500 0 1 {name=l44 lab=vdd}
-C {sym/nmos.sym} 700 700 0 0 {name=MCN1 model=sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u spiceprefix=X}
+C {sym/nmos.sym} 700 700 0 0 {name=MCN1 model=sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u spiceprefix=X}
 C {lab_pin.sym} 720 670 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} 680 700 0 0 {name=l46 lab=outp}
 C {lab_pin.sym} 720 730 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 720 700 0 1 {name=l48 lab=vss}
-C {sym/nmos.sym} 1000 700 0 0 {name=MCN2 model=sg13_lv_nmos w=3u l=0.4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u spiceprefix=X}
+C {sym/nmos.sym} 1000 700 0 0 {name=MCN2 model=sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u spiceprefix=X}
 C {lab_pin.sym} 1020 670 0 1 {name=l49 lab=outp}
 C {lab_pin.sym} 980 700 0 0 {name=l50 lab=outn}
 C {lab_pin.sym} 1020 730 0 1 {name=l51 lab=vss}

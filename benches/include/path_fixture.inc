@@ -17,6 +17,12 @@ xi_ref   iref   vbench bench_isrc i=20u
 xi_clamp iclamp vbench bench_isrc i=20u
 xi_bias  ibias  vbench bench_isrc i=10u
 
+* Pins of the bench currents: pad, ESD and 100 um of wire
+cp_read  iread  0 0.2p
+cp_ref   iref   0 0.2p
+cp_clamp iclamp 0 0.2p
+cp_bias  ibias  0 0.2p
+
 * Pins through kit inverters
 xp_clk    clk       s_clk    vbench bench_pin
 xp_rst    rst_n     s_rst    vbench bench_pin

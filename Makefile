@@ -15,13 +15,16 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem/home)
 STDCELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 DECKS       := benches/read.sp benches/taps.sp benches/latency.sp benches/supply.sp
 
-.PHONY: all netlists logic decks run read signoff tests clean
+.PHONY: all schematics netlists logic decks run read signoff tests clean
 
 all: netlists logic
 
 # ------------------------------------------------------------------------------
-# Schematic netlists
+# Schematics and their netlists
 # ------------------------------------------------------------------------------
+
+schematics:
+	$(PYTHON) -m scripts.schematics xschem
 
 netlists: $(NETLISTS)
 

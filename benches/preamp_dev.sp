@@ -17,7 +17,10 @@ xib    ibias  vbench bench_isrc i=10u
 * Inputs, fuse node and ladder tap with their source resistance
 * ------------------------------------------------------------------------------
 
-vfuse fuse_src 0 0.0826
+* The fuse node sits at full scale (open fuse) until 400 ns, then 2.6 mV
+* below the tap, so the strobes at 450 ns and 500 ns show the memory of a
+* saturated read after one and two cycles.
+vfuse fuse_src 0 pwl(0 0.3 400n 0.3 400.2n 0.0774)
 rfuse fuse_src inp 3k
 vtap  tap_src  0 0.08
 rtap  tap_src  inn 3k
@@ -58,94 +61,190 @@ xdut vdd 0 ibias rst_n inp inn outp outn phi1 phi1_b phi1a phi1a_b
 xlatch_p outp 0 cap_cmim w=2.2u l=2.2u
 xlatch_n outn 0 cap_cmim w=2.2u l=2.2u
 
+* ------------------------------------------------------------------------------
+* DC paths for the open-loop gain
+* ------------------------------------------------------------------------------
+
+* As in the stability bench, 1 MH inductors close each half at DC with the
+* summing node oref - xref below the output, and a clamped drive holds the
+* output common mode at oref.  vinj adds a differential offset to the DC
+* feedback, so the open-loop gain is the output change over the change at
+* the summing nodes.  In the transient both drives are off.
+vinj   inj  0 dc 0
+bdc_p  hdc_p 0 v=v(outp) - v(xdut.oref) + v(xdut.xref) + v(inj)/2
+bdc_n  hdc_n 0 v=v(outn) - v(xdut.oref) + v(xdut.xref) - v(inj)/2
+ldc_p  hdc_p xdut.hp 1e6
+ldc_n  hdc_n xdut.hn 1e6
+vgain  cm_gain 0 dc 0
+bcmfb  cm_drive 0 v=min(max(v(xdut.vbias) + v(cm_gain)*((v(outp)+v(outn))/2 - v(xdut.oref)), 0.1), 0.6)
+ldc_cm cm_drive xdut.cmfb 1e6
+
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save outp outn vdd#branch @n.xdut.xm1.nsg13_lv_pmos[ids] @n.xdut.xm1.nsg13_lv_pmos[vgs] @n.xdut.xm1.nsg13_lv_pmos[vds] @n.xdut.xm1.nsg13_lv_pmos[vdss] @n.xdut.xm1.nsg13_lv_pmos[gm] @n.xdut.xm1.nsg13_lv_pmos[gds] @n.xdut.xm2.nsg13_lv_pmos[ids] @n.xdut.xm2.nsg13_lv_pmos[vgs] @n.xdut.xm2.nsg13_lv_pmos[vds] @n.xdut.xm2.nsg13_lv_pmos[vdss] @n.xdut.xm2.nsg13_lv_pmos[gm] @n.xdut.xm2.nsg13_lv_pmos[gds] @n.xdut.xmtail.nsg13_lv_pmos[ids] @n.xdut.xmtail.nsg13_lv_pmos[vgs] @n.xdut.xmtail.nsg13_lv_pmos[vds] @n.xdut.xmtail.nsg13_lv_pmos[vdss] @n.xdut.xmtail.nsg13_lv_pmos[gm] @n.xdut.xmtail.nsg13_lv_pmos[gds] @n.xdut.xm3.nsg13_lv_nmos[ids] @n.xdut.xm3.nsg13_lv_nmos[vgs] @n.xdut.xm3.nsg13_lv_nmos[vds] @n.xdut.xm3.nsg13_lv_nmos[vdss] @n.xdut.xm3.nsg13_lv_nmos[gm] @n.xdut.xm3.nsg13_lv_nmos[gds] @n.xdut.xm5.nsg13_lv_nmos[ids] @n.xdut.xm5.nsg13_lv_nmos[vgs] @n.xdut.xm5.nsg13_lv_nmos[vds] @n.xdut.xm5.nsg13_lv_nmos[vdss] @n.xdut.xm5.nsg13_lv_nmos[gm] @n.xdut.xm5.nsg13_lv_nmos[gds] @n.xdut.xmbn.nsg13_lv_nmos[ids] @n.xdut.xmbn.nsg13_lv_nmos[vgs] @n.xdut.xmbn.nsg13_lv_nmos[vds] @n.xdut.xmbn.nsg13_lv_nmos[vdss] @n.xdut.xmbn.nsg13_lv_nmos[gm] @n.xdut.xmbn.nsg13_lv_nmos[gds] @n.xdut.xmbm.nsg13_lv_nmos[ids] @n.xdut.xmbm.nsg13_lv_nmos[vgs] @n.xdut.xmbm.nsg13_lv_nmos[vds] @n.xdut.xmbm.nsg13_lv_nmos[vdss] @n.xdut.xmbm.nsg13_lv_nmos[gm] @n.xdut.xmbm.nsg13_lv_nmos[gds] @n.xdut.xmbp.nsg13_lv_pmos[ids] @n.xdut.xmbp.nsg13_lv_pmos[vgs] @n.xdut.xmbp.nsg13_lv_pmos[vds] @n.xdut.xmbp.nsg13_lv_pmos[vdss] @n.xdut.xmbp.nsg13_lv_pmos[gm] @n.xdut.xmbp.nsg13_lv_pmos[gds] @n.xdut.xmtr.nsg13_lv_pmos[ids] @n.xdut.xmtr.nsg13_lv_pmos[vgs] @n.xdut.xmtr.nsg13_lv_pmos[vds] @n.xdut.xmtr.nsg13_lv_pmos[vdss] @n.xdut.xmtr.nsg13_lv_pmos[gm] @n.xdut.xmtr.nsg13_lv_pmos[gds] @n.xdut.xmpr.nsg13_lv_pmos[ids] @n.xdut.xmpr.nsg13_lv_pmos[vgs] @n.xdut.xmpr.nsg13_lv_pmos[vds] @n.xdut.xmpr.nsg13_lv_pmos[vdss] @n.xdut.xmpr.nsg13_lv_pmos[gm] @n.xdut.xmpr.nsg13_lv_pmos[gds] @n.xdut.xmnr.nsg13_lv_nmos[ids] @n.xdut.xmnr.nsg13_lv_nmos[vgs] @n.xdut.xmnr.nsg13_lv_nmos[vds] @n.xdut.xmnr.nsg13_lv_nmos[vdss] @n.xdut.xmnr.nsg13_lv_nmos[gm] @n.xdut.xmnr.nsg13_lv_nmos[gds]
-tran 0.1n 610n 0 0.2n
+save outp outn xdut.xp xdut.xn vdd#branch
+tran 0.1n 810n 0 0.2n
 
-* closed-loop gain at the strobe, input difference 2.6 mV
+* gain, levels and memory at the strobes
 let outdm = v(outp) - v(outn)
 let outcm = (v(outp) + v(outn))/2
-meas tran dm_strobe find outdm at=600n
-meas tran cm_strobe find outcm at=600n
-let gain = dm_strobe/2.6e-3
+let xcm = (v(xdut.xp) + v(xdut.xn))/2
+meas tran dm_full find outdm at=400n
+meas tran dm_one find outdm at=450n
+meas tran dm_two find outdm at=500n
+meas tran dm_final find outdm at=800n
+meas tran cm_final find outcm at=800n
+meas tran xcm_final find xcm at=800n
+let gain = -dm_final/2.6e-3
+let residue_one = (dm_one - dm_final)/(dm_full - dm_final)
+let residue_two = (dm_two - dm_final)/(dm_full - dm_final)
+let residue_one_mv = 1000*(dm_one - dm_final)/gain
+let residue_two_mv = 1000*(dm_two - dm_final)/gain
 echo "closed_loop_gain = $&gain"
-echo "out_cm_v = $&cm_strobe"
+echo "out_cm_v = $&cm_final"
+echo "sum_cm_v = $&xcm_final"
+echo "residue_one = $&residue_one"
+echo "residue_two = $&residue_two"
+echo "residue_one_mv = $&residue_one_mv"
+echo "residue_two_mv = $&residue_two_mv"
 
 * supply current over four cycles
-meas tran idd avg i(vdd) from=400n to=600n
+meas tran idd avg i(vdd) from=600n to=800n
 let idd_ua = -1e6*idd
 echo "idd_ua = $&idd_ua"
 
-* operating point 10 ns into phi1
-meas tran m1_ids find @n.xdut.xm1.nsg13_lv_pmos[ids] at=560n
-meas tran m1_vgs find @n.xdut.xm1.nsg13_lv_pmos[vgs] at=560n
-meas tran m1_vds find @n.xdut.xm1.nsg13_lv_pmos[vds] at=560n
-meas tran m1_vdss find @n.xdut.xm1.nsg13_lv_pmos[vdss] at=560n
-meas tran m1_gm find @n.xdut.xm1.nsg13_lv_pmos[gm] at=560n
-meas tran m1_gds find @n.xdut.xm1.nsg13_lv_pmos[gds] at=560n
-meas tran m2_ids find @n.xdut.xm2.nsg13_lv_pmos[ids] at=560n
-meas tran m2_vgs find @n.xdut.xm2.nsg13_lv_pmos[vgs] at=560n
-meas tran m2_vds find @n.xdut.xm2.nsg13_lv_pmos[vds] at=560n
-meas tran m2_vdss find @n.xdut.xm2.nsg13_lv_pmos[vdss] at=560n
-meas tran m2_gm find @n.xdut.xm2.nsg13_lv_pmos[gm] at=560n
-meas tran m2_gds find @n.xdut.xm2.nsg13_lv_pmos[gds] at=560n
-meas tran mtail_ids find @n.xdut.xmtail.nsg13_lv_pmos[ids] at=560n
-meas tran mtail_vgs find @n.xdut.xmtail.nsg13_lv_pmos[vgs] at=560n
-meas tran mtail_vds find @n.xdut.xmtail.nsg13_lv_pmos[vds] at=560n
-meas tran mtail_vdss find @n.xdut.xmtail.nsg13_lv_pmos[vdss] at=560n
-meas tran mtail_gm find @n.xdut.xmtail.nsg13_lv_pmos[gm] at=560n
-meas tran mtail_gds find @n.xdut.xmtail.nsg13_lv_pmos[gds] at=560n
-meas tran m3_ids find @n.xdut.xm3.nsg13_lv_nmos[ids] at=560n
-meas tran m3_vgs find @n.xdut.xm3.nsg13_lv_nmos[vgs] at=560n
-meas tran m3_vds find @n.xdut.xm3.nsg13_lv_nmos[vds] at=560n
-meas tran m3_vdss find @n.xdut.xm3.nsg13_lv_nmos[vdss] at=560n
-meas tran m3_gm find @n.xdut.xm3.nsg13_lv_nmos[gm] at=560n
-meas tran m3_gds find @n.xdut.xm3.nsg13_lv_nmos[gds] at=560n
-meas tran m5_ids find @n.xdut.xm5.nsg13_lv_nmos[ids] at=560n
-meas tran m5_vgs find @n.xdut.xm5.nsg13_lv_nmos[vgs] at=560n
-meas tran m5_vds find @n.xdut.xm5.nsg13_lv_nmos[vds] at=560n
-meas tran m5_vdss find @n.xdut.xm5.nsg13_lv_nmos[vdss] at=560n
-meas tran m5_gm find @n.xdut.xm5.nsg13_lv_nmos[gm] at=560n
-meas tran m5_gds find @n.xdut.xm5.nsg13_lv_nmos[gds] at=560n
-meas tran mbn_ids find @n.xdut.xmbn.nsg13_lv_nmos[ids] at=560n
-meas tran mbn_vgs find @n.xdut.xmbn.nsg13_lv_nmos[vgs] at=560n
-meas tran mbn_vds find @n.xdut.xmbn.nsg13_lv_nmos[vds] at=560n
-meas tran mbn_vdss find @n.xdut.xmbn.nsg13_lv_nmos[vdss] at=560n
-meas tran mbn_gm find @n.xdut.xmbn.nsg13_lv_nmos[gm] at=560n
-meas tran mbn_gds find @n.xdut.xmbn.nsg13_lv_nmos[gds] at=560n
-meas tran mbm_ids find @n.xdut.xmbm.nsg13_lv_nmos[ids] at=560n
-meas tran mbm_vgs find @n.xdut.xmbm.nsg13_lv_nmos[vgs] at=560n
-meas tran mbm_vds find @n.xdut.xmbm.nsg13_lv_nmos[vds] at=560n
-meas tran mbm_vdss find @n.xdut.xmbm.nsg13_lv_nmos[vdss] at=560n
-meas tran mbm_gm find @n.xdut.xmbm.nsg13_lv_nmos[gm] at=560n
-meas tran mbm_gds find @n.xdut.xmbm.nsg13_lv_nmos[gds] at=560n
-meas tran mbp_ids find @n.xdut.xmbp.nsg13_lv_pmos[ids] at=560n
-meas tran mbp_vgs find @n.xdut.xmbp.nsg13_lv_pmos[vgs] at=560n
-meas tran mbp_vds find @n.xdut.xmbp.nsg13_lv_pmos[vds] at=560n
-meas tran mbp_vdss find @n.xdut.xmbp.nsg13_lv_pmos[vdss] at=560n
-meas tran mbp_gm find @n.xdut.xmbp.nsg13_lv_pmos[gm] at=560n
-meas tran mbp_gds find @n.xdut.xmbp.nsg13_lv_pmos[gds] at=560n
-meas tran mtr_ids find @n.xdut.xmtr.nsg13_lv_pmos[ids] at=560n
-meas tran mtr_vgs find @n.xdut.xmtr.nsg13_lv_pmos[vgs] at=560n
-meas tran mtr_vds find @n.xdut.xmtr.nsg13_lv_pmos[vds] at=560n
-meas tran mtr_vdss find @n.xdut.xmtr.nsg13_lv_pmos[vdss] at=560n
-meas tran mtr_gm find @n.xdut.xmtr.nsg13_lv_pmos[gm] at=560n
-meas tran mtr_gds find @n.xdut.xmtr.nsg13_lv_pmos[gds] at=560n
-meas tran mpr_ids find @n.xdut.xmpr.nsg13_lv_pmos[ids] at=560n
-meas tran mpr_vgs find @n.xdut.xmpr.nsg13_lv_pmos[vgs] at=560n
-meas tran mpr_vds find @n.xdut.xmpr.nsg13_lv_pmos[vds] at=560n
-meas tran mpr_vdss find @n.xdut.xmpr.nsg13_lv_pmos[vdss] at=560n
-meas tran mpr_gm find @n.xdut.xmpr.nsg13_lv_pmos[gm] at=560n
-meas tran mpr_gds find @n.xdut.xmpr.nsg13_lv_pmos[gds] at=560n
-meas tran mnr_ids find @n.xdut.xmnr.nsg13_lv_nmos[ids] at=560n
-meas tran mnr_vgs find @n.xdut.xmnr.nsg13_lv_nmos[vgs] at=560n
-meas tran mnr_vds find @n.xdut.xmnr.nsg13_lv_nmos[vds] at=560n
-meas tran mnr_vdss find @n.xdut.xmnr.nsg13_lv_nmos[vdss] at=560n
-meas tran mnr_gm find @n.xdut.xmnr.nsg13_lv_nmos[gm] at=560n
-meas tran mnr_gds find @n.xdut.xmnr.nsg13_lv_nmos[gds] at=560n
+
+* operating point and open-loop DC gain, phi1 state from the dc values
+alter vgain dc=100
+op
+let m1_ids = @n.xdut.xm1.nsg13_lv_pmos[ids]
+echo "m1_ids = $&m1_ids"
+let m1_vgs = @n.xdut.xm1.nsg13_lv_pmos[vgs]
+echo "m1_vgs = $&m1_vgs"
+let m1_vds = @n.xdut.xm1.nsg13_lv_pmos[vds]
+echo "m1_vds = $&m1_vds"
+let m1_vdss = @n.xdut.xm1.nsg13_lv_pmos[vdss]
+echo "m1_vdss = $&m1_vdss"
+let m1_gm = @n.xdut.xm1.nsg13_lv_pmos[gm]
+echo "m1_gm = $&m1_gm"
+let m1_gds = @n.xdut.xm1.nsg13_lv_pmos[gds]
+echo "m1_gds = $&m1_gds"
+let mtail_ids = @n.xdut.xmtail.nsg13_lv_pmos[ids]
+echo "mtail_ids = $&mtail_ids"
+let mtail_vgs = @n.xdut.xmtail.nsg13_lv_pmos[vgs]
+echo "mtail_vgs = $&mtail_vgs"
+let mtail_vds = @n.xdut.xmtail.nsg13_lv_pmos[vds]
+echo "mtail_vds = $&mtail_vds"
+let mtail_vdss = @n.xdut.xmtail.nsg13_lv_pmos[vdss]
+echo "mtail_vdss = $&mtail_vdss"
+let mtail_gm = @n.xdut.xmtail.nsg13_lv_pmos[gm]
+echo "mtail_gm = $&mtail_gm"
+let mtail_gds = @n.xdut.xmtail.nsg13_lv_pmos[gds]
+echo "mtail_gds = $&mtail_gds"
+let m7_ids = @n.xdut.xm7.nsg13_lv_nmos[ids]
+echo "m7_ids = $&m7_ids"
+let m7_vgs = @n.xdut.xm7.nsg13_lv_nmos[vgs]
+echo "m7_vgs = $&m7_vgs"
+let m7_vds = @n.xdut.xm7.nsg13_lv_nmos[vds]
+echo "m7_vds = $&m7_vds"
+let m7_vdss = @n.xdut.xm7.nsg13_lv_nmos[vdss]
+echo "m7_vdss = $&m7_vdss"
+let m7_gm = @n.xdut.xm7.nsg13_lv_nmos[gm]
+echo "m7_gm = $&m7_gm"
+let m7_gds = @n.xdut.xm7.nsg13_lv_nmos[gds]
+echo "m7_gds = $&m7_gds"
+let m3_ids = @n.xdut.xm3.nsg13_lv_nmos[ids]
+echo "m3_ids = $&m3_ids"
+let m3_vgs = @n.xdut.xm3.nsg13_lv_nmos[vgs]
+echo "m3_vgs = $&m3_vgs"
+let m3_vds = @n.xdut.xm3.nsg13_lv_nmos[vds]
+echo "m3_vds = $&m3_vds"
+let m3_vdss = @n.xdut.xm3.nsg13_lv_nmos[vdss]
+echo "m3_vdss = $&m3_vdss"
+let m3_gm = @n.xdut.xm3.nsg13_lv_nmos[gm]
+echo "m3_gm = $&m3_gm"
+let m3_gds = @n.xdut.xm3.nsg13_lv_nmos[gds]
+echo "m3_gds = $&m3_gds"
+let m5_ids = @n.xdut.xm5.nsg13_lv_nmos[ids]
+echo "m5_ids = $&m5_ids"
+let m5_vgs = @n.xdut.xm5.nsg13_lv_nmos[vgs]
+echo "m5_vgs = $&m5_vgs"
+let m5_vds = @n.xdut.xm5.nsg13_lv_nmos[vds]
+echo "m5_vds = $&m5_vds"
+let m5_vdss = @n.xdut.xm5.nsg13_lv_nmos[vdss]
+echo "m5_vdss = $&m5_vdss"
+let m5_gm = @n.xdut.xm5.nsg13_lv_nmos[gm]
+echo "m5_gm = $&m5_gm"
+let m5_gds = @n.xdut.xm5.nsg13_lv_nmos[gds]
+echo "m5_gds = $&m5_gds"
+let mbp_ids = @n.xdut.xmbp.nsg13_lv_pmos[ids]
+echo "mbp_ids = $&mbp_ids"
+let mbp_vgs = @n.xdut.xmbp.nsg13_lv_pmos[vgs]
+echo "mbp_vgs = $&mbp_vgs"
+let mbp_vds = @n.xdut.xmbp.nsg13_lv_pmos[vds]
+echo "mbp_vds = $&mbp_vds"
+let mbp_vdss = @n.xdut.xmbp.nsg13_lv_pmos[vdss]
+echo "mbp_vdss = $&mbp_vdss"
+let mbp_gm = @n.xdut.xmbp.nsg13_lv_pmos[gm]
+echo "mbp_gm = $&mbp_gm"
+let mbp_gds = @n.xdut.xmbp.nsg13_lv_pmos[gds]
+echo "mbp_gds = $&mbp_gds"
+let mpx_ids = @n.xdut.xmpx.nsg13_lv_pmos[ids]
+echo "mpx_ids = $&mpx_ids"
+let mpx_vgs = @n.xdut.xmpx.nsg13_lv_pmos[vgs]
+echo "mpx_vgs = $&mpx_vgs"
+let mpx_vds = @n.xdut.xmpx.nsg13_lv_pmos[vds]
+echo "mpx_vds = $&mpx_vds"
+let mpx_vdss = @n.xdut.xmpx.nsg13_lv_pmos[vdss]
+echo "mpx_vdss = $&mpx_vdss"
+let mpx_gm = @n.xdut.xmpx.nsg13_lv_pmos[gm]
+echo "mpx_gm = $&mpx_gm"
+let mpx_gds = @n.xdut.xmpx.nsg13_lv_pmos[gds]
+echo "mpx_gds = $&mpx_gds"
+let mtr_ids = @n.xdut.xmtr.nsg13_lv_pmos[ids]
+echo "mtr_ids = $&mtr_ids"
+let mtr_vgs = @n.xdut.xmtr.nsg13_lv_pmos[vgs]
+echo "mtr_vgs = $&mtr_vgs"
+let mtr_vds = @n.xdut.xmtr.nsg13_lv_pmos[vds]
+echo "mtr_vds = $&mtr_vds"
+let mtr_vdss = @n.xdut.xmtr.nsg13_lv_pmos[vdss]
+echo "mtr_vdss = $&mtr_vdss"
+let mtr_gm = @n.xdut.xmtr.nsg13_lv_pmos[gm]
+echo "mtr_gm = $&mtr_gm"
+let mtr_gds = @n.xdut.xmtr.nsg13_lv_pmos[gds]
+echo "mtr_gds = $&mtr_gds"
+let mnr_ids = @n.xdut.xmnr.nsg13_lv_nmos[ids]
+echo "mnr_ids = $&mnr_ids"
+let mnr_vgs = @n.xdut.xmnr.nsg13_lv_nmos[vgs]
+echo "mnr_vgs = $&mnr_vgs"
+let mnr_vds = @n.xdut.xmnr.nsg13_lv_nmos[vds]
+echo "mnr_vds = $&mnr_vds"
+let mnr_vdss = @n.xdut.xmnr.nsg13_lv_nmos[vdss]
+echo "mnr_vdss = $&mnr_vdss"
+let mnr_gm = @n.xdut.xmnr.nsg13_lv_nmos[gm]
+echo "mnr_gm = $&mnr_gm"
+let mnr_gds = @n.xdut.xmnr.nsg13_lv_nmos[gds]
+echo "mnr_gds = $&mnr_gds"
+let mcd_ids = @n.xdut.xmcd.nsg13_lv_nmos[ids]
+echo "mcd_ids = $&mcd_ids"
+let mcd_vgs = @n.xdut.xmcd.nsg13_lv_nmos[vgs]
+echo "mcd_vgs = $&mcd_vgs"
+let mcd_vds = @n.xdut.xmcd.nsg13_lv_nmos[vds]
+echo "mcd_vds = $&mcd_vds"
+let mcd_vdss = @n.xdut.xmcd.nsg13_lv_nmos[vdss]
+echo "mcd_vdss = $&mcd_vdss"
+let mcd_gm = @n.xdut.xmcd.nsg13_lv_nmos[gm]
+echo "mcd_gm = $&mcd_gm"
+let mcd_gds = @n.xdut.xmcd.nsg13_lv_nmos[gds]
+echo "mcd_gds = $&mcd_gds"
+let dm_base = v(outp) - v(outn)
+let xdm_base = v(xdut.xp) - v(xdut.xn)
+set base_plot = $curplot
+alter vinj dc=0.01
+op
+let ota_gain = -(v(outp) - v(outn) - {$base_plot}.dm_base)/(v(xdut.xp) - v(xdut.xn) - {$base_plot}.xdm_base)
+echo "ota_dc_gain = $&ota_gain"
 .endc
 
 .end

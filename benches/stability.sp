@@ -29,7 +29,7 @@ rtap  tap_src  inn 3k
 * Each source carries the complement of its pin.  The dc values hold the
 * phi1 state with reset released for the AC runs, and the waveforms run a
 * 20 MHz cycle with clk rising at every 50 ns for the start-up run.
-vrst_n   rst_n_src   0 dc 0     pwl(0 {vdd} 110n {vdd} 110.1n 0)
+vrst_n   rst_n_src   0 dc 0     pwl(0 {vdd} 300n {vdd} 300.1n 0)
 vphi1    phi1_src    0 dc 0     pulse({vdd} 0 1.6n  0.1n 0.1n 23.9n 50n)
 vphi1_b  phi1_b_src  0 dc {vdd} pulse(0 {vdd} 1.6n  0.1n 0.1n 23.9n 50n)
 vphi1a   phi1a_src   0 dc 0     pulse({vdd} 0 1.6n  0.1n 0.1n 23.5n 50n)
@@ -85,15 +85,17 @@ iprobe_cm  0 ret_cm dc 0 ac 0
 * At DC each half is tied in unity gain with the summing node shifted down
 * from the output by oref - xref, and the CMFB node is driven so that the
 * output common mode equals oref.  This is where the precharge and the
-* switched CMFB hold the two levels.  In the start-up run the inductors
-* carry under a picoampere.
+* switched CMFB hold the two levels.  The CMFB drive is clamped, because
+* below ground it turns on the off switches at the CMFB node and the
+* operating point lands on a false solution.  In the start-up run the
+* inductors carry under a picoampere.
 bdc_hp hdc_p 0 v=v(outp) - v(xdut.oref) + v(xdut.xref)
 bdc_hn hdc_n 0 v=v(outn) - v(xdut.oref) + v(xdut.xref)
 ldc_hp hdc_p ret_hp 1e6
 ldc_hn hdc_n ret_hn 1e6
 bavg   out_avg 0 v=(v(outp)+v(outn))/2
 vgain  cm_gain 0 dc 100
-bcmfb  cm_drive 0 v=v(xdut.vbias) + v(cm_gain)*(v(out_avg) - v(xdut.oref))
+bcmfb  cm_drive 0 v=min(max(v(xdut.vbias) + v(cm_gain)*(v(out_avg) - v(xdut.oref)), 0.1), 0.6)
 ldc_cm cm_drive ret_cm 1e6
 
 .option method=gear reltol=1e-4
@@ -102,13 +104,16 @@ ldc_cm cm_drive ret_cm 1e6
 set num_threads=1
 save outp outn xdut.hp ret_hp vprobe_hp#branch xdut.cmfb ret_cm vprobe_cm#branch
 
-* start-up with reset held for 110 ns, first strobe at 250 ns, final at 600 ns
+* Start-up: the preamplifier reset is released 300 ns after power-up, the
+* earliest the sequencer can end its first SETTLE (two periods of reset
+* synchroniser, two of read_en synchroniser, one of SETTLE). First strobe
+* two periods later at 400 ns, final value at 750 ns.
 alter vgain dc=0
-tran 0.1n 610n 0 0.2n
+tran 0.1n 760n 0 0.2n
 * a linear 0.1 ns grid, read by index, keeps the figures to the three below
 linearize v(outp) v(outn)
 let outcm = (v(outp)+v(outn))/2
-let cm_settle = 1000*abs(outcm[2500] - outcm[6000])
+let cm_settle = 1000*abs(outcm[4000] - outcm[7500])
 echo "cm_settle_mv = $&cm_settle"
 
 * break both loops, phi1 state from the dc values

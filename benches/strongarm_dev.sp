@@ -27,7 +27,7 @@ vseq seq 0 pwl(0 20m 40n 20m 40.1n -20m 90n -20m 90.1n 10m 140n 10m 140.1n -10m
 + 390n -2m 390.1n 1m 440n 1m 440.1n -1m 490n -1m 490.1n 0.5m 540n 0.5m 540.1n -0.5m
 + 590n -0.5m 590.1n 0.2m 640n 0.2m 640.1n -0.2m)
 
-* Preamplifier outputs: 5 kOhm source and 100 fF of load on each side
+* Preamplifier outputs, 5 kOhm source and 100 fF load a side
 bsp sp 0 v = {vcm} + ({vd} + {seq_on}*v(seq))/2
 bsn sn 0 v = {vcm} - ({vd} + {seq_on}*v(seq))/2
 rsp sp inp 5k
@@ -39,6 +39,7 @@ xcinn inn 0 cap_cmim w=8.2u l=8.2u m=1
 * Latch under test, started with cmp_q low
 * ------------------------------------------------------------------------------
 xdut vdd 0 lclk inp inn cmp_q strongarm
+* sequencer flop as load, on the bench supply
 xload flop_q 0 cmp_q 0 vbench 0 sg13g2_dfrbpq_1
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
@@ -49,7 +50,7 @@ set num_threads=1
 save v(lclk) v(cmp_q) v(inp) v(inn) i(vdd)
 let half = vdd/2
 
-* ---- step sequence: delay, resolution, supply
+* ---- step sequence for delay, resolution and supply
 tran 20p 710n
 compose amp  values 0.020 0.020 0.010 0.010 0.005 0.005 0.002 0.002 0.001 0.001 0.0005 0.0005 0.0002 0.0002
 compose want values 1 0 1 0 1 0 1 0 1 0 1 0 1 0
@@ -109,7 +110,7 @@ let kick_dm_mv = max(abs(dm_max + 0.0002), abs(dm_min + 0.0002))*1000
 echo "kick_cm_mv = $&kick_cm_mv"
 echo "kick_dm_mv = $&kick_dm_mv"
 
-* ---- offset: bisect the static input over one strobe
+* ---- offset, bisection of a static input with one strobe a step
 destroy all
 let low = -0.015
 let high = 0.015
@@ -121,7 +122,7 @@ while n < 11
   reset
   tran 20p 20n
   meas tran qm find v(cmp_q) at=19n
-  if qm > half
+  if qm gt half
     let high = mid
   else
     let low = mid

@@ -12,6 +12,7 @@ module krimar_seq (
     input  logic [1:0] tap_sel,
     input  logic       cmp_q,
     output logic       leg_en,
+    output logic       amp_rst_n,
     output logic       cds_en,
     output logic       tap_low,
     output logic       tap_norm,
@@ -83,8 +84,7 @@ module krimar_seq (
                 SENSE:   state <= CAPTURE;
                 CAPTURE:
                     if (!last_step) begin
-                        // Margin steps: one flush cycle settles the new tap
-                        state <= FLUSH;
+                        state <= SETTLE;
                         if (step == STEP_NORMAL) step <= STEP_LOW;
                         else                     step <= STEP_HIGH;
                     end else if (read_sync) begin
@@ -102,15 +102,16 @@ module krimar_seq (
 
     // Tap select, one-hot in every state
     // A single read uses the captured tap_sel; a margin read steps normal,
-    // low, high. The taps move only on the edge that enters SETTLE or FLUSH.
+    // low, high. The taps move only on the edge that enters SETTLE.
     logic [2:0] tap_next;
+    logic       tap_load;
+
+    assign tap_load = (state == IDLE || state == CAPTURE) && read_sync || state == CAPTURE && !last_step;
 
     always_comb begin
-        if (state == IDLE && read_sync)
-            tap_next = margin_en ? 3'b010 : decode_tap(tap_sel);
-        else if (state == CAPTURE && !last_step)
+        if (state == CAPTURE && !last_step)
             tap_next = step == STEP_NORMAL ? 3'b001 : 3'b100;
-        else if (state == CAPTURE && read_sync)
+        else if (tap_load)
             tap_next = margin_en ? 3'b010 : decode_tap(tap_sel);
         else
             tap_next = {tap_high, tap_norm, tap_low};
@@ -127,6 +128,15 @@ module krimar_seq (
     always_ff @(posedge clk or negedge reset_sync)
         if (!reset_sync) {tap_high, tap_norm, tap_low} <= 3'b010;
         else             {tap_high, tap_norm, tap_low} <= tap_next;
+
+    // Preamplifier reset
+    // Low in reset and for the SETTLE cycle of every read and margin step.
+    // A read that drove the preamplifier into saturation leaves charge on
+    // the summing nodes that a capacitive reset only sheds slowly, so each
+    // read starts from the preset levels, then flushes one CDS cycle.
+    always_ff @(posedge clk or negedge reset_sync)
+        if (!reset_sync) amp_rst_n <= 1'b0;
+        else             amp_rst_n <= !(tap_load);
 
     // Falling-edge registers
     // cds_en is high from mid-SENSE to mid-CAPTURE, so lclk (clk AND cds_en)

@@ -8,8 +8,8 @@
 * Analog path
 * ------------------------------------------------------------------------------
 
-.subckt krimar_core vdd vss clk rst_n leg_en cds_en tap_low tap_norm tap_high
-+ fuse iread iref iclamp ibias cmp_q
+.subckt krimar_core vdd vss clk amp_rst_n leg_en cds_en tap_low tap_norm
++ tap_high fuse iread iref iclamp ibias cmp_q
 
 * Legs and ladder
 xlegs   vdd vss leg_en iread iref iclamp fuse ref_top sense_legs
@@ -20,7 +20,7 @@ xclock  vdd vss clk cds_en phi1 phi1_b phi1a phi1a_b phi2 phi2_b phi2a phi2a_b
 + lclk clockgen
 
 * Preamplifier and latch
-xpre    vdd vss ibias rst_n fuse sel outp outn phi1 phi1_b phi1a phi1a_b
+xpre    vdd vss ibias amp_rst_n fuse sel outp outn phi1 phi1_b phi1a phi1a_b
 + phi2 phi2_b phi2a phi2a_b preamp
 xlatch  vdd vss lclk outp outn cmp_q strongarm
 
@@ -51,16 +51,17 @@ xw_phibb phi2a_b vss cparasitic C=10f
 .subckt krimar vdd vss clk rst_n read_en margin_en tap_sel_1 tap_sel_0 fuse
 + iread iref iclamp ibias busy data data_valid pass pass_valid
 
-xcore vdd vss clk rst_n leg_en cds_en tap_low tap_norm tap_high fuse
+xcore vdd vss clk amp_rst_n leg_en cds_en tap_low tap_norm tap_high fuse
 + iread iref iclamp ibias cmp_q krimar_core
 
 xseq  vdd vss clk rst_n read_en margin_en tap_sel_1 tap_sel_0 cmp_q leg_en
-+ cds_en tap_low tap_norm tap_high busy data data_valid pass pass_valid
-+ krimar_seq
++ amp_rst_n cds_en tap_low tap_norm tap_high busy data data_valid pass
++ pass_valid krimar_seq
 
 * Logic wire loads, 120 um from the sequencer to each block
 xw_cmp   cmp_q    vss cparasitic C=12f
 xw_leg   leg_en   vss cparasitic C=12f
+xw_arst  amp_rst_n vss cparasitic C=12f
 xw_cds   cds_en   vss cparasitic C=12f
 xw_low   tap_low  vss cparasitic C=12f
 xw_norm  tap_norm vss cparasitic C=12f

@@ -4,37 +4,38 @@ K {}
 V {}
 S {}
 E {}
-T {clockgen.sch    nonoverlapping phases and latch strobe} 0 -40 0 0 0.4 0.4 {}
-C {iopin.sym} 40 100 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 40 120 0 0 {name=p2 lab=vss}
-C {ipin.sym} 40 140 0 0 {name=p3 lab=clk}
-C {ipin.sym} 40 160 0 0 {name=p4 lab=cds_en}
-C {opin.sym} 40 180 0 0 {name=p5 lab=phi1}
-C {opin.sym} 40 200 0 0 {name=p6 lab=phi1_b}
-C {opin.sym} 40 220 0 0 {name=p7 lab=phi1a}
-C {opin.sym} 40 240 0 0 {name=p8 lab=phi1a_b}
-C {opin.sym} 40 260 0 0 {name=p9 lab=phi2}
-C {opin.sym} 40 280 0 0 {name=p10 lab=phi2_b}
-C {opin.sym} 40 300 0 0 {name=p11 lab=phi2a}
-C {opin.sym} 40 320 0 0 {name=p12 lab=phi2a_b}
-C {opin.sym} 40 340 0 0 {name=p13 lab=lclk}
-T {clock input buffers} 400 -220 0 0 0.3 0.3 {}
-C {sym/pmos.sym} 400 -100 0 0 {name=MPCB model=sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u spiceprefix=X}
+T {clockgen.sch    nonoverlapping phases and latch strobe
+typed out by scripts/schematics/clockgen.py, edit the script and not this file} 140 -380 0 0 0.4 0.4 {}
+C {iopin.sym} 140 -220 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 140 -200 0 0 {name=p2 lab=vss}
+C {ipin.sym} 140 -180 0 0 {name=p3 lab=clk}
+C {ipin.sym} 140 -160 0 0 {name=p4 lab=cds_en}
+C {opin.sym} 140 -140 0 0 {name=p5 lab=phi1}
+C {opin.sym} 140 -120 0 0 {name=p6 lab=phi1_b}
+C {opin.sym} 140 -100 0 0 {name=p7 lab=phi1a}
+C {opin.sym} 140 -80 0 0 {name=p8 lab=phi1a_b}
+C {opin.sym} 140 -60 0 0 {name=p9 lab=phi2}
+C {opin.sym} 140 -40 0 0 {name=p10 lab=phi2_b}
+C {opin.sym} 140 -20 0 0 {name=p11 lab=phi2a}
+C {opin.sym} 140 0 0 0 {name=p12 lab=phi2a_b}
+C {opin.sym} 140 20 0 0 {name=p13 lab=lclk}
+T {clock input buffers, L 0.8 to delay the phases behind lclk} 400 -220 0 0 0.3 0.3 {}
+C {sym/pmos.sym} 400 -100 0 0 {name=MPCB model=sg13_lv_pmos w=0.45u l=0.8u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l1 lab=clk_b}
 C {lab_pin.sym} 380 -100 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 420 -70 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 420 -100 0 1 {name=l4 lab=vdd}
-C {sym/nmos.sym} 400 0 0 0 {name=MNCB model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
+C {sym/nmos.sym} 400 0 0 0 {name=MNCB model=sg13_lv_nmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=clk_b}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-C {sym/pmos.sym} 650 -100 0 0 {name=MPCD model=sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u spiceprefix=X}
+C {sym/pmos.sym} 650 -100 0 0 {name=MPCD model=sg13_lv_pmos w=0.45u l=0.8u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u spiceprefix=X}
 C {lab_pin.sym} 670 -130 0 1 {name=l9 lab=clk_d}
 C {lab_pin.sym} 630 -100 0 0 {name=l10 lab=clk_b}
 C {lab_pin.sym} 670 -70 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 670 -100 0 1 {name=l12 lab=vdd}
-C {sym/nmos.sym} 650 0 0 0 {name=MNCD model=sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
+C {sym/nmos.sym} 650 0 0 0 {name=MNCD model=sg13_lv_nmos w=0.3u l=0.8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
 C {lab_pin.sym} 670 -30 0 1 {name=l13 lab=clk_d}
 C {lab_pin.sym} 630 0 0 0 {name=l14 lab=clk_b}
 C {lab_pin.sym} 670 30 0 1 {name=l15 lab=vss}

@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {sense_legs.sch    fuse and reference clamps with their replica} 0 -80 0 0 0.4 0.4 {}
-C {iopin.sym} 40 40 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 40 60 0 0 {name=p2 lab=vss}
-C {ipin.sym} 40 80 0 0 {name=p3 lab=leg_en}
-C {iopin.sym} 40 100 0 0 {name=p4 lab=iread}
-C {iopin.sym} 40 120 0 0 {name=p5 lab=iref}
-C {iopin.sym} 40 140 0 0 {name=p6 lab=iclamp}
-C {iopin.sym} 40 160 0 0 {name=p7 lab=fuse}
-C {iopin.sym} 40 180 0 0 {name=p8 lab=ref_top}
+T {sense_legs.sch    fuse and reference clamps with their replica
+typed out by scripts/schematics/sense_legs.py, edit the script and not this file} 60 -180 0 0 0.4 0.4 {}
+C {iopin.sym} 60 -20 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 60 0 0 0 {name=p2 lab=vss}
+C {ipin.sym} 60 20 0 0 {name=p3 lab=leg_en}
+C {iopin.sym} 60 40 0 0 {name=p4 lab=iread}
+C {iopin.sym} 60 60 0 0 {name=p5 lab=iref}
+C {iopin.sym} 60 80 0 0 {name=p6 lab=iclamp}
+C {iopin.sym} 60 100 0 0 {name=p7 lab=fuse}
+C {iopin.sym} 60 120 0 0 {name=p8 lab=ref_top}
 T {clamps and replica, matched} 300 -20 0 0 0.3 0.3 {}
 T {W/L 80/1, inversion coefficient 0.2 at 20 uA, ff 125 C} 300 0 0 0 0.2 0.2 {}
 C {sym/nmos.sym} 400 120 0 0 {name=MFUSE model=sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u spiceprefix=X}
@@ -31,12 +32,12 @@ C {lab_pin.sym} 780 120 0 0 {name=l10 lab=iclamp}
 C {lab_pin.sym} 820 150 0 1 {name=l11 lab=knee}
 C {lab_pin.sym} 820 120 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/rppd.sym} 800 260 0 0 {name=RX w=3u l=78.35u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 230 0 0 {name=l13 lab=knee}
-C {lab_pin.sym} 800 290 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 800 230 0 1 {name=l13 lab=knee}
+C {lab_pin.sym} 800 290 0 1 {name=l14 lab=vss}
 T {R_x 6.8 k, knee 1.7 V_T} 830 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 260 0 0 {name=CREPLICA model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 230 0 0 {name=l15 lab=iclamp}
-C {lab_pin.sym} 1000 290 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 1000 230 0 1 {name=l15 lab=iclamp}
+C {lab_pin.sym} 1000 290 0 1 {name=l16 lab=vss}
 T {holds the replica gate against kickback} 1030 250 0 0 0.2 0.2 {}
 T {gate buffer} 300 380 0 0 0.3 0.3 {}
 C {sym/nmos.sym} 400 520 0 0 {name=MPLUS model=sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u spiceprefix=X}
@@ -50,8 +51,8 @@ C {lab_pin.sym} 580 520 0 0 {name=l22 lab=drive}
 C {lab_pin.sym} 620 550 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 620 520 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/rppd.sym} 500 640 0 0 {name=RTAIL w=1u l=131.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 610 0 0 {name=l25 lab=tail}
-C {lab_pin.sym} 500 670 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 500 610 0 1 {name=l25 lab=tail}
+C {lab_pin.sym} 500 670 0 1 {name=l26 lab=vss}
 T {Pair at the replica current density on a tail resistor: the tail sits at the} 300 410 0 0 0.2 0.2 {}
 T {knee, so the tail current is V_K / R_tail without a bias input.} 300 430 0 0 0.2 0.2 {}
 C {sym/pmos.sym} 400 400 0 0 {name=MLOAD1 model=sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u spiceprefix=X}
@@ -71,15 +72,15 @@ C {lab_pin.sym} 880 480 0 0 {name=l36 lab=first}
 C {lab_pin.sym} 920 510 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 920 480 0 1 {name=l38 lab=vdd}
 C {sg13g2_pr/rppd.sym} 920 620 0 0 {name=RLOAD w=1u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 590 0 0 {name=l39 lab=drive}
-C {lab_pin.sym} 920 650 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 920 590 0 1 {name=l39 lab=drive}
+C {lab_pin.sym} 920 650 0 1 {name=l40 lab=vss}
 T {Miller 0.38 pF and nulling resistor} 1080 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 480 0 0 {name=CMILLER model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 450 0 0 {name=l41 lab=first}
-C {lab_pin.sym} 1100 510 0 0 {name=l42 lab=zero}
+C {lab_pin.sym} 1100 450 0 1 {name=l41 lab=first}
+C {lab_pin.sym} 1100 510 0 1 {name=l42 lab=zero}
 C {sg13g2_pr/rppd.sym} 1100 600 0 0 {name=RZERO w=1u l=9.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 570 0 0 {name=l43 lab=zero}
-C {lab_pin.sym} 1100 630 0 0 {name=l44 lab=drive}
+C {lab_pin.sym} 1100 570 0 1 {name=l43 lab=zero}
+C {lab_pin.sym} 1100 630 0 1 {name=l44 lab=drive}
 T {leg enable} 300 760 0 0 0.3 0.3 {}
 C {sym/pmos.sym} 400 880 0 0 {name=MINVP model=sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
 C {lab_pin.sym} 420 850 0 1 {name=l45 lab=leg_off}
@@ -110,15 +111,15 @@ C {lab_pin.sym} 820 910 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 820 880 0 1 {name=l64 lab=vss}
 T {wiring} 300 1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=CWGATE model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 0 {name=l65 lab=clamp_gate}
-C {lab_pin.sym} 400 1230 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 400 1170 0 1 {name=l65 lab=clamp_gate}
+C {lab_pin.sym} 400 1230 0 1 {name=l66 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 1200 0 0 {name=CWDRIVE model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 1170 0 0 {name=l67 lab=drive}
-C {lab_pin.sym} 500 1230 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 500 1170 0 1 {name=l67 lab=drive}
+C {lab_pin.sym} 500 1230 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CWFIRST model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l69 lab=first}
-C {lab_pin.sym} 600 1230 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 600 1170 0 1 {name=l69 lab=first}
+C {lab_pin.sym} 600 1230 0 1 {name=l70 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 700 1200 0 0 {name=CWREPLICA model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 1170 0 0 {name=l71 lab=iclamp}
-C {lab_pin.sym} 700 1230 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 700 1170 0 1 {name=l71 lab=iclamp}
+C {lab_pin.sym} 700 1230 0 1 {name=l72 lab=vss}
 T {gate line runs across both clamps, about 150 um} 380 1260 0 0 0.2 0.2 {}

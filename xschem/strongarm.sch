@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {strongarm.sch    PMOS-input StrongARM latch and NOR SR latch} 0 -40 0 0 0.4 0.4 {}
-C {iopin.sym} 40 100 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 40 120 0 0 {name=p2 lab=vss}
-C {ipin.sym} 40 140 0 0 {name=p3 lab=lclk}
-C {ipin.sym} 40 160 0 0 {name=p4 lab=inp}
-C {ipin.sym} 40 180 0 0 {name=p5 lab=inn}
-C {opin.sym} 40 200 0 0 {name=p6 lab=cmp_q}
+T {strongarm.sch    PMOS-input StrongARM latch and NOR SR latch
+typed out by scripts/schematics/strongarm.py, edit the script and not this file} 60 -580 0 0 0.4 0.4 {}
+C {iopin.sym} 60 -420 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 60 -400 0 0 {name=p2 lab=vss}
+C {ipin.sym} 60 -380 0 0 {name=p3 lab=lclk}
+C {ipin.sym} 60 -360 0 0 {name=p4 lab=inp}
+C {ipin.sym} 60 -340 0 0 {name=p5 lab=inn}
+C {opin.sym} 60 -320 0 0 {name=p6 lab=cmp_q}
 T {strobe inverter} 300 -120 0 0 0.3 0.3 {}
 C {sym/pmos.sym} 400 0 0 0 {name=MCKP model=sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l1 lab=lclk_b}

@@ -59,7 +59,7 @@ or more periods after read_en rises, and must be held until then. A read
 starts again if read_en is still high two periods before the end of the
 current one, so read_en must fall within three periods of its rise for a
 single read. Data comes 6.5 periods after read_en at the worst enable phase
-(325 ns at 20 MHz), in both modes; in a margin read pass follows 6 periods
+(325 ns at 20 MHz), in both modes; in a margin read pass follows 8 periods
 later.
 
 ## 2 Results

@@ -2,11 +2,13 @@
 
 ## 1 Design
 
-The preamplifier is a fully differential capacitive-reset gain stage with correlated double sampling. A single-stage OTA (PMOS tail, PMOS pair, NMOS loads) drives the StrongARM latch directly. Each half has a sampling capacitor C1 (eight 25 fF cap_cmim units), a feedback capacitor C2 (one unit) and a hold capacitor Chold (two units). The top plate of C1 and C2 sits on the summing node (xp, xn), so the bottom-plate parasitics hang on driven nodes.
+The preamplifier is a fully differential capacitive-reset gain stage with correlated double sampling. A single-stage OTA (PMOS tail, PMOS pair, cascoded NMOS loads) drives the StrongARM latch directly. Each half has a sampling capacitor C1 (eight 25 fF cap_cmim units), a feedback capacitor C2 (one unit) and a hold capacitor Chold (two units). The top plates of C1 and C2 sit on the summing node (xp, xn), so the bottom-plate parasitics hang on driven nodes. The C1 and C2 units of both halves form one array with a ring of 22 dummy units, whose plates are both on vss.
 
-In phi1 the left plate of C1 takes the half's first input (F for the p half, S for the n half), C2 takes vcm, and Chold closes the OTA loop from the output to the summing node through the summing-node switch on phi1a. The output stays near its last value, because Chold still holds the previous output against vcm. In phi2 the inputs cross, C2 closes the loop from the output, and Chold is precharged between the output and vcm on phi2a. The summing nodes have no DC path in operation, and the phi2a precharge is what pulls their common mode to vcm.
+In phi1 the left plate of C1 takes the half's first input (F for the p half, S for the n half), C2 takes oref, and Chold closes the OTA loop from the output to the summing node through the summing-node switch on phi1a. The output stays near its last value, because Chold still holds the previous output. In phi2 the inputs cross, C2 closes the loop from the output, and the free plate of Chold is precharged to xref on phi2a. The summing nodes have no DC path in operation.
 
-The summing-node switches open on phi1a and phi2a, before the input and C2 switches. Their channel charge then lands on nodes held at vcm, so it is signal independent and, being matched, common mode.
+The summing nodes and the outputs run at different common-mode levels, because the summing nodes are never tied to the outputs. The Chold precharge sets the summing nodes to xref, which leaves the PMOS pair its headroom at 1.08 V. The switched-capacitor CMFB sets the outputs to oref, which is higher and gives the cascoded loads room.
+
+The summing-node switches open on phi1a and phi2a, before the input and C2 switches. Their channel charge then lands on nodes held at xref, so it is signal independent and, being matched, common mode.
 
 The ports are listed below in their .subckt order.
 
@@ -16,91 +18,94 @@ The ports are listed below in their .subckt order.
 | ibias | input | 10 uA bench current, sunk in a diode |
 | rst_n | input | reset, low active |
 | inp, inn | input | fuse node F, selected ladder tap S |
-| outp, outn | output | outp - outn = +G (inp - inn), common mode vcm |
+| outp, outn | output | outp - outn = +G (inp - inn), common mode oref |
 | phi1, phi1_b, phi1a, phi1a_b | input | reset phase and its advanced copy |
 | phi2, phi2_b, phi2a, phi2a_b | input | amplify phase and its advanced copy |
 
-phi1_b, phi1a_b and phi2a_b are not used inside the cell.
+phi1_b, phi1a_b and phi2a_b are not used inside the cell. The schematic is typed out by scripts/schematics/preamp.py.
 
 ## 2 Charge equations
 
 At the end of phi1 the island of the p-half summing node, with the OTA input at xv, holds
 
-    Q = C1 (xv - F) + C2 (xv - vcm)
+    Q = C1 (xv - F) + C2 (xv - oref)
 
 In phi2 the same charge gives
 
     C1 (xv' - S) + C2 (xv' - outp) = Q
-    outp = vcm + (C1/C2)(F - S) + ((C1 + C2 + Cp)/C2)(xv' - xv)
+    outp = oref + (C1/C2)(F - S) + ((C1 + C2 + Cp)/C2)(xv' - xv)
 
-The n half has F and S exchanged, so outp - outn = 2 (C1/C2)(F - S) = 16 (F - S) when the OTA input does not move between phases. With a finite OTA gain A, xv' - xv = -(outp2 - outp1)/A. In the capacitive reset outp1 is the previous phi2 output, so the error is a memory of the last output with the factor k/(1 + k) per cycle, where k = 1/(beta2 A) and beta2 = C2/(C1 + C2 + Cp). With repeated equal inputs the memory term vanishes and the gain approaches 16. The OTA offset cancels because it enters xv and xv' alike.
+The n half has F and S exchanged, so outp - outn = 2 (C1/C2)(F - S) = 16 (F - S) when the OTA input does not move between phases. With a finite OTA gain A, xv' - xv = -(outp2 - outp1)/A. In the capacitive reset outp1 is the previous phi2 output, so a linear error is a memory of the last output with the factor k/(1 + k) per cycle, where k = 1/(beta2 A) and beta2 = C2/(C1 + C2 + Cp), about 0.09. At A = 55 this is 0.17 per cycle. The OTA offset cancels because it enters xv and xv' alike.
 
-The summing-node common mode follows the recursion xcm(n) = ((C1 + C2 + Cp) xcm(n-1) + Chold vcm)/(C1 + C2 + Cp + Chold), which decays by about 0.86 per cycle with Chold = 50 fF and Cp = 40 fF. Reset ties the summing nodes to vcm so that this decay starts from the right value.
+The common mode of the island follows xcm(n) = ((C1 + C2 + Cp) xcm(n-1) + Chold xref)/(C1 + C2 + Cp + Chold), which decays by about 0.84 per cycle. The differential charge that the island keeps after a saturated phase decays by the same factor, which is the subject of section 6.
 
-The reset-phase feedback factor is beta1 = Chold/(Chold + C1 + C2 + Cp), about 0.15, and the loop gain is further reduced by the Miller capacitance of the input pair.
+The switched-capacitor CMFB moves the voltage on Cc towards oref - vbias by Cs/(Cc + Cs) = 2/3 in every phi2.
+
+The reset-phase feedback factor is beta1 = Chold/(Chold + C1 + C2 + Cp), about 0.13. The gate-drain capacitance of the pair closes a local loop around the OTA, so the reset-phase loop gain is near Chold/Cgd rather than A beta1.
 
 ## 3 Sizing
 
-Levels are set for 1.08 V at ss_cold. The common-mode reference is vcm = vdd/4 from four 60 kOhm rppd segments (5 uA at 1.2 V) with 100 fF of decoupling, so vcm is 0.27 V where the headroom is smallest. The summing nodes and the outputs sit at vcm.
+Every transistor of the OTA and its bias is drawn in 2 um fingers, at 1 uA a finger for the NMOS mirrors of ibias and 2 uA a finger for the PMOS side, so the replicas match their OTA counterparts finger for finger.
 
-- Input pair M1, M2: 20u/0.4u in ten 2u fingers, bulk on the tail node, in weak inversion so that the tail keeps its headroom at a 0.27 V input common mode.
-- Tail Mtail: 40u/1u, twenty fingers, ten times the diode Mbp. The bias chain is Mbn (ibias diode, 10 uA), Mbm (about 5 uA) and Mbp.
-- Loads: M3, M4 (28u/2u) carry 70 % of the half-tail current at vbias, and M5, M6 (12u/2u) carry 30 % at the CMFB node. L = 2u is taken for output resistance at a drain voltage of only 0.3 V.
-- vbias comes from a replica half at one tenth (Mtr, Mpr, Mnr) with the same 2u fingers as the OTA, so the loads match the tail current when the CMFB node equals vbias.
-- CMFB: two 25 fF units of Cc per side from the output to the CMFB node, and one 25 fF Cs per side, refreshed to vcm and vbias in phi1 and placed across Cc in phi2.
-- Switches: 1u/0.13u NMOS for the inputs and the phi1a summing-node switch (a pole above 1 GHz with the 42 fF seen through Chold), 0.5u/0.13u for the vcm and precharge switches, and an NMOS plus PMOS pair on phi2 for C2 to the output, so the feedback holds over the full output swing.
-- Reset: rst_n low ties the summing nodes, the Chold plates and the outputs to vcm and the CMFB node to vbias, which presets Cc to vcm - vbias.
-- Wire estimates (cap_cpara): 4 fF on each summing node, 6 fF on each C1 bottom plate and on each output, 2 fF on each Chold plate, and 3 to 5 fF on the tail, CMFB and vcm nodes.
+- Bias: Mbn is the ibias diode (10 fingers, L = 2u). Mbm (2 fingers of 1.7u, shortened because its drain sits 0.3 V above the diode) feeds the PMOS diode Mbp at 2 uA, and Mtail mirrors it 24 times to 48 uA at tt.
+- Input pair M1, M2: 24u/0.5u in 12 fingers, bulk on the tail node. L = 0.5u gives gm/gds of about 60 at 0.3 V of drain voltage, and the pair's gds then sets the OTA gain.
+- Cascodes M7, M8: 24u/0.5u, gate at vcasc. They raise the load output resistance far above that of the pair. vcasc is the Vgs of the diode Mcd plus 2 uA through Rc (100 kOhm), which leaves the bottom loads about 0.17 to 0.23 V.
+- Bottom loads: M3, M4 (12u/1u) on vbias and M5, M6 (12u/1u) on the CMFB node share the current equally. L = 1u is enough below a cascode and halves the gate capacitance that the bias has to charge at power-up.
+- vbias comes from a replica half at 1/12 (Mtr, Mpr, Mcr, Mnr). Mpr has its gate on xref, so the replica tail sits at the drain voltage of the OTA tail, and Mnr is a cascoded diode, so it sits at the drain voltage of the bottom loads.
+- xref = vdd - 3 uA x Rx - Vsg(Mpx), with Rx = 100 kOhm and Mpx at the pair's current density. The tail then keeps the drop across Rx (0.30 V at tt) at every corner, while xref follows the PMOS threshold (0.26 V at ss_cold, 0.60 V at ff_hot).
+- oref = 5/12 vdd from twelve 50 kOhm rppd units (2 uA at 1.2 V). It drives capacitors only. At 1.08 V it is 0.45 V, and benches/strongarm_dev.sp at that input common mode and ss_cold resolves 0.2 mV with a delay of 3.3 ns at 1 mV.
+- CMFB: one 25 fF unit of Cc per side from the Cc node to the CMFB node, and two units of Cs per side, refreshed to oref and vbias in phi1 and placed across Cc in phi2.
+- Switches: 1u/0.13u NMOS for the inputs and the phi1a summing-node switch (a pole near 1 GHz with the 42 fF seen through Chold), 0.5u/0.13u for the reference, precharge and CMFB switches, and an NMOS plus PMOS pair on phi2 for C2 to the output.
+- Reset: rst_n low ties the summing nodes and the Chold plates to xref, shorts the outputs onto the CMFB gate (R4, R5), and swaps Cc from the output to oref (R6, R2). The OTA then balances itself in a diode loop, no OTA current flows into a reference, and Cc is preset to oref minus the CMFB voltage that balances the OTA. The second reset inverter delays the reconnection of Cc, so the diode opens first.
+- Wire estimates (cap_cpara): 4 fF on each summing node, 6 fF on each C1 bottom plate and each output, 2 fF on each Chold plate, 2 fF on each cascode source and 3 to 5 fF on the tail, CMFB and reference nodes.
 
 ## 4 Operating point at ss_cold
 
-The table is taken from the benches/preamp_dev.sp run at ss_cold (ss, 1.08 V, -40 C, schematic netlist), as a transient operating point 10 ns into phi1 at 560 ns. Voltages are magnitudes, and margin is |vds| - vdsat with the kit's vdss.
+The table is taken from benches/preamp_dev.sp at ss_cold (ss, 1.08 V, -40 C, schematic netlist), as the kit operating point in the phi1 state with the DC loop closures of that bench. Voltages are magnitudes, and margin is |vds| - vdsat with the kit's vdss. The summing nodes sit at 0.259 V and the outputs at oref = 0.450 V.
 
-| Device | Id (uA) | Vgs (V) | Vds (V) | Vdsat (V) | Margin (V) | gm (uS) | gds (uS) | Region |
-|---|---|---|---|---|---|---|---|---|
-| M1 (pair) | 22.0 | 0.523 | 0.511 | 0.118 | 0.39 | 390 | 4.8 | saturation, weak to moderate |
-| Mtail | 43.5 | 0.565 | 0.249 | 0.147 | 0.10 | 549 | 11.6 | saturation, moderate |
-| M3 (fixed load) | 15.4 | 0.365 | 0.320 | 0.106 | 0.21 | 332 | 10.0 | saturation, weak |
-| M5 (CMFB load) | 6.7 | 0.366 | 0.320 | 0.106 | 0.21 | 143 | 4.3 | saturation, weak |
-| Mbn (ibias diode) | 10.0 | 0.370 | 0.370 | 0.108 | 0.26 | 208 | 5.9 | saturation, weak |
-| Mbp (PMOS diode) | 4.6 | 0.565 | 0.565 | 0.147 | 0.42 | 57 | 0.4 | saturation, moderate |
-| Mnr (replica load) | 2.3 | 0.365 | 0.365 | 0.106 | 0.26 | 48 | 1.4 | saturation, weak |
+| Device | Id (uA) | Vgs (V) | Vds (V) | Vdsat (V) | Margin (V) | gm (uS) | gds (uS) |
+|---|---|---|---|---|---|---|---|
+| M1 (pair) | 20.8 | 0.517 | 0.328 | 0.117 | 0.211 | 370 | 5.9 |
+| Mtail | 41.5 | 0.547 | 0.302 | 0.136 | 0.165 | 580 | 8.2 |
+| M7 (cascode) | 20.8 | 0.414 | 0.284 | 0.096 | 0.188 | 550 | 26.7 |
+| M3 (fixed load) | 10.4 | 0.388 | 0.166 | 0.105 | 0.061 | 235 | 10.2 |
+| M5 (CMFB load) | 10.4 | 0.387 | 0.166 | 0.105 | 0.061 | 234 | 10.2 |
+| Mbp (PMOS diode) | 1.8 | 0.547 | 0.547 | 0.136 | 0.411 | 25 | 0.2 |
+| Mpx (xref diode) | 2.8 | 0.521 | 0.521 | 0.118 | 0.403 | 49 | 0.5 |
+| Mtr (replica tail) | 1.7 | 0.547 | 0.303 | 0.136 | 0.167 | 24 | 0.3 |
+| Mnr (replica load) | 1.7 | 0.388 | 0.163 | 0.105 | 0.058 | 39 | 1.7 |
+| Mcd (cascode bias) | 1.8 | 0.391 | 0.391 | 0.095 | 0.296 | 47 | 1.9 |
 
-The OTA gain at this point is gm1/(gds1 + gds3 + gds5) = 20.5.
+The load stack keeps 0.25 V above the sum of the two vdsat values. The bottom loads run with only 0.06 V of margin, which the cascode makes harmless to the gain.
 
 ## 5 Results
 
-The figures below are from benches/stability.sp on the schematic netlist. The loops are broken with Tian's method at the hold capacitors (differential) and at the Cc capacitors (common mode), with the switches in their phi1 state.
+The loop margins and cm_settle_mv are from benches/stability.sp, and the rest from benches/preamp_dev.sp, both on the schematic netlist. The loops are broken with Tian's method at the hold capacitors (differential) and at the Cc capacitors (common mode), with the switches in their phi1 state. The open-loop gain is the DC change of outp - outn over the change of xp - xn. The supply current excludes ibias.
 
-| Corner | dm_phase_margin_deg | cm_phase_margin_deg | cm_settle_mv |
-|---|---|---|---|
-| tt | 127.6 | 142.9 | 62.9 |
-| ss_cold | 126.0 | 136.2 | 103.5 |
-| ff_hot | 130.1 | 151.2 | 31.5 |
-| ff_hot_rwcs | 130.1 | 151.2 | 34.9 |
+| Corner | OTA DC gain | dm_phase_margin_deg | cm_phase_margin_deg | cm_settle_mv | xref (V) | oref (V) | Supply current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 61.0 | 114.7 | 104.7 | 11.8 | 0.41 | 0.50 | 59.0 |
+| ss_cold | 54.8 | 119.3 | 97.0 | 2.6 | 0.26 | 0.45 | 50.7 |
+| ff_hot | 66.2 | 113.5 | 106.9 | 16.3 | 0.60 | 0.55 | 66.7 |
+| ff_hot_rwcs | 57.7 | 115.1 | 107.8 | 23.2 | 0.53 | 0.55 | 66.5 |
 
-benches/preamp_dev.sp gives these steady-state figures with F - S = 2.6 mV.
+At tt the reset-phase loop gain at 10 kHz is 10 dB for the differential loop and 21 dB for the common-mode loop. The supply current at tt splits into 48 uA of tail, 2 uA each in Mbm, the replica and the cascode bias, 3 uA in the xref branch and 2 uA in the oref divider.
 
-| Corner | Gain at the strobe | Output common mode (V) | Supply current (uA) |
-|---|---|---|---|
-| tt | 15.1 | 0.307 | 63.5 |
-| ss_cold | 15.2 | 0.291 | 54.5 |
-
-The supply current at tt splits into about 50 uA of tail, 5 uA in Mbm, 2.5 uA in the replica and 5 uA in the vcm divider.
+The full-scale memory test of benches/preamp_dev.sp holds F at 0.3 V until 400 ns and then 2.6 mV below S. At tt the differential output is 0.91 V at the last full-scale strobe, 0.63 V one cycle later, 0.61 V two cycles later and still 0.53 V eight cycles later, against about -0.04 V when settled. The residue after one cycle is therefore about 0.70 of the full-scale output (0.62 at ss_cold). The figures closed_loop_gain and residue_* that the bench prints refer to the unsettled 800 ns value and are not valid until this is fixed.
 
 ## 6 Design failures met
 
-- CMFB reference from the ibias diode. With M5 and M6 at L = 1u, their threshold was about 50 mV above that of the L = 2u diode, and the output common mode settled 47 mV above vcm. The loads now use L = 2u throughout and vbias comes from the replica half.
-- Replica tail current off by 10 %. The replica tail (one 2u finger) and the main tail (5u fingers) differed in narrow-width threshold. Every device of the replica now has the finger width of its OTA counterpart.
-- Replica gate on vcm. In reset, vcm fed the replica pair, which lowered vbias, which pushed the OTA imbalance into vcm, and vcm latched near 0.6 V. The replica pair gate is now on vss.
-- Weak common-mode loop. With one Cc unit per side and a 20 % CMFB share, the reset-phase common-mode loop gain stayed below one. Cc is now two units per side and the share is 30 %.
+- Outputs at the summing-node level. With one common-mode level of 0.30 V, the NMOS loads had 0.3 V of drain voltage and the OTA gain was 18 to 20. The summing nodes now stay at xref and the outputs move to oref, which makes room for cascoded loads, and the OTA gain is 55 to 66.
+- Reset that fought the OTA. In reset, the OTA current imbalance flowed through the output reset switches into the 45 kOhm vcm divider and lifted it to about 0.6 V, and Cc was preset from that level. The outputs are now shorted onto the CMFB gate in reset, and Cc is preset from oref while it is off the output, so no OTA current reaches a reference.
+- Summing-node level fixed to vdd. A divider level for the summing nodes cannot hold both the tail at ss_cold and the pair at ff_hot, where Vsg is 0.2 V smaller. xref now follows the PMOS Vsg through Mpx.
+- Slow bias at power-up. The cascode bias, with 100 fF of decoupling and L = 1u cascodes, reached its level only after about 150 ns, and the outputs rose to the tail in reset. The decoupling was removed and the cascodes and loads were shortened.
+- Tail current 19 % high. Mbm had its drain 0.3 V above the diode. It now has two 1.7u fingers.
+- False operating point in the stability bench. The unclamped CMFB drive went below ground, turned on the off switches at the CMFB node and pulled vbias to -0.6 V. The drive is now clamped to 0.1 to 0.6 V.
 - Timestep too small at ff_hot in the start-up transient (node tail). A 0.2 ns maximum step fixed it.
 
 ## 7 Open items
 
-- OTA gain is 18 to 20, not 40. The NMOS loads sit at 0.3 V of drain voltage, where their intrinsic gain is 25 to 30 even at L = 2u to 4u. The steady-state gain is unaffected, but the memory of the last output is about 0.4 per cycle, so one flush cycle does not clear a saturated previous read. A cross-coupled, capacitively biased part of the load, or a higher output common mode, would be needed.
-- cm_settle_mv is 31 to 104 mV. In reset the OTA current imbalance of a few microamperes flows through the output reset switches into the 45 kOhm vcm divider, and vcm rises to about 0.6 V. The summing nodes then start far from vcm and relax only by 0.86 per cycle.
-- The tail keeps 0.10 V above vdsat at ss_cold, short of 0.15 V.
-- The reset-phase common-mode loop gain is only 2 to 5 dB, so the switched-capacitor refresh does most of the common-mode work.
-- The C1 array has no dummy units in the schematic yet.
-- The stability bench addresses the hold and sense capacitors by their instance names (xchp0, xccp0 and so on), which an extracted netlist must keep.
+- A saturated read is not cleared. When the output saturates in phi2, the island keeps a differential charge error of about 0.3 V, which the OTA cannot absorb through Chold in the next phi1, so the output stays saturated. The error decays only through the Chold precharge, at 0.84 per cycle, whatever the OTA gain. One FLUSH cycle therefore leaves about 0.7 of a full-scale output. Clearing it needs the summing nodes tied to xref for a short time at the start of phi1, or the preamplifier reset asserted for the FLUSH cycle.
+- cm_settle_mv is 2.6 mV at ss_cold but 12 to 23 mV at tt and ff_hot. xref (100 kOhm source) and oref (146 kOhm source) are still settling when reset is released 110 ns after power-up, so Cc is preset about 25 mV off, and the island common mode, which starts up to 50 mV off, recovers at 0.84 per cycle.
+- The reset-phase differential loop gain is 10 dB, set by Chold against the gate-drain capacitance of the pair.
+- The stability bench addresses the hold and sense capacitors by their instance names (xchp0, xccp0 and so on) and the Cc node (cp, cn), which an extracted netlist must keep.

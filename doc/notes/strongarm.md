@@ -27,8 +27,8 @@ The sizes are listed in the following table.
 | MT tail | 2 / 0.5 | 1 | limits the current, so the pair runs near weak inversion |
 | MCP1, MCP2 | 4 / 0.3 | 1 | 1.2 um2, for their share of the offset |
 | MCN1, MCN2 | 3 / 0.3 | 1 | 0.9 um2, same reason |
-| MR1 to MR4 reset | 0.5 / 0.13 | 1 | offset share measured at 0.24 mV sigma |
-| buffers, SR latch | minimum | 1 | offset share measured at 0.20 mV sigma |
+| MR1 to MR4 reset | 0.5 / 0.13 | 1 | offset share 0.24 mV sigma, measured with an earlier sizing |
+| buffers, SR latch | minimum | 1 | offset share 0.20 mV sigma, measured with an earlier sizing |
 
 ## 3 Measured figures
 
@@ -58,5 +58,5 @@ The offset is found by bisection within one ngspice session. The static differen
 
 ## 5 Open items
 
-- The 20 mV decision at ss_cold takes 2.2 ns against about 2 ns. A stronger tail is faster and raises the offset, so the choice is left at this point until the strobe lead of the clock generator is fixed (1.40 ns at ss_cold before phi2 falls).
+- The 20 mV decision at ss_cold takes 2.2 ns to cmp_q against about 2 ns. A stronger tail is faster and raises the offset. The clock generator's lclk leads the fall of phi2 by 1.98 ns at ss_cold and 1.55 ns at tt. The regeneration ends before cmp_q switches, but whether it ends before phi2 falls at ss_cold has not been measured, and the whole-path testbench should show it.
 - The common-mode kickback reaches 46 to 90 mV through the 5 kOhm of the testbench. It is equal on both inputs to within the differential figure above, which is reached only after the decision. The preamplifier testbench should confirm that its closed loop recovers before phi2 ends.

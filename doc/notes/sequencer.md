@@ -1,0 +1,41 @@
+# Sequencer notes
+
+## 1 States
+
+The sequencer, `rtl/krimar_seq.sv`, is a Moore machine on the rising clk
+edge. Its outputs to the analog path are registered, and the decision of the
+latch is taken on the falling edge half a period after the strobe.
+
+| State | Length | What happens |
+|---|---|---|
+| IDLE | | legs off unless read_en or busy is high |
+| SETTLE | 1 period | taps switched, preamplifier held in reset (amp_rst_n low) |
+| FLUSH | 1 period | one CDS cycle on the new inputs |
+| SENSE | 1 period | the sensing CDS cycle; cds_en rises at its falling edge |
+| CAPTURE | 1 period | lclk strobes at its rising edge; cmp_q is taken at its falling edge |
+
+A single read is SETTLE, FLUSH, SENSE and CAPTURE, after two periods of
+read_en synchroniser. A margin read runs the same four states on the normal
+tap (which gives data and data_valid), then on the low and on the high tap,
+and raises pass and pass_valid in the last CAPTURE. If the synchronised
+read_en is still high at the end of the last CAPTURE, the next read starts
+with SETTLE.
+
+## 2 Timing
+
+| Figure | Periods | At 20 MHz |
+|---|---|---|
+| read_en to data_valid, worst enable phase | 6.5 | 325 ns |
+| read_en to pass_valid, margin read, worst phase | 14.5 | 725 ns |
+| back-to-back single reads | 4 | 200 ns |
+| legs on before the SENSE phase that samples | at least 4 | 200 ns |
+
+## 3 Failures met
+
+- A fuse read open and then intact on the low tap read 1 in the taps bench at
+  tt. The open fuse drove the preamplifier into saturation, which leaves charge
+  on the summing nodes; a capacitive reset sheds it only through the hold
+  capacitor precharge, by about 0.84 a cycle, so one FLUSH cycle did not clear
+  it. The sequencer now holds the preamplifier in reset for the SETTLE cycle
+  of every read and margin step (output amp_rst_n), and margin steps start
+  with SETTLE as well. A margin read takes two periods more for pass.

@@ -1,6 +1,6 @@
-clockgen_dev: clock generator nonoverlap, advance, strobe lead and supply current
+clockgen.sp: clock generator nonoverlap, advance, strobe lead and supply current
 * ------------------------------------------------------------------------------
-* clockgen_dev.sp    clock generator development testbench
+* clockgen.sp    clock generator timing and current
 * ------------------------------------------------------------------------------
 
 .include benches/include/bench_parts.inc

@@ -40,7 +40,7 @@ Drivers of 0.5/1.0 saved only 0.2 uA and raised the skew at ss_cold from 56 to 7
 
 ## 3 Measured figures
 
-The figures come from the testbench clockgen_dev on the schematic netlist. clk comes from a kit inverter, each phase and complement line carries 60 fF of cap_cmim and lclk carries 25 fF. All times are taken at half supply on the clk rising edge at 110 ns and the falling edge at 135 ns, with cds_en high. The nonoverlap is taken from any phase 1 line to any phase 2 line. The skew is the largest of the eight phase and complement edge pairs. The supply current is the average over two periods at 20 MHz with the strobe running, and includes charging the loads.
+The figures come from the testbench clockgen (benches/clockgen.sp) on the schematic netlist. clk comes from a kit inverter, each phase and complement line carries 60 fF of cap_cmim and lclk carries 25 fF. All times are taken at half supply on the clk rising edge at 110 ns and the falling edge at 135 ns, with cds_en high. The nonoverlap is taken from any phase 1 line to any phase 2 line. The skew is the largest of the eight phase and complement edge pairs. The supply current is the average over two periods at 20 MHz with the strobe running, and includes charging the loads.
 
 The following table gives the figures at each corner.
 

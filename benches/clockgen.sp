@@ -10,7 +10,7 @@ clockgen.sp: clock generator nonoverlap, advance, strobe lead and supply current
 * ------------------------------------------------------------------------------
 * Supplies and pins
 * ------------------------------------------------------------------------------
-vdd    vdd    0 {vdd}
+vdd    vdd    0 pwl(0 0 20n {vdd})
 vbench vbench 0 {vdd}
 
 * clk rises at 10 ns, 20 MHz, 50 % duty

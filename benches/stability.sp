@@ -109,7 +109,9 @@ save outp outn xdut.hp ret_hp vprobe_hp#branch xdut.cmfb ret_cm vprobe_cm#branch
 * synchroniser, two of read_en synchroniser, one of SETTLE). First strobe
 * two periods later at 400 ns, final value at 750 ns.
 alter vgain dc=0
-tran 0.1n 760n 0 0.2n
+* A 0.1 ns step: with 0.2 ns the run stalled at a phase edge at ff_hot_rwcs
+* (timestep too small at xref).
+tran 0.1n 760n 0 0.1n
 * a linear 0.1 ns grid, read by index, keeps the figures to the three below
 linearize v(outp) v(outn)
 let outcm = (v(outp)+v(outn))/2

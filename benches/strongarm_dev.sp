@@ -5,7 +5,7 @@ strongarm_dev: StrongARM decision delay, resolution, supply current and offset
 
 .include benches/include/bench_parts.inc
 
-.param vcm=0.3 vd=0 seq_on=1
+.param vcm=0.5 vd=0 seq_on=1
 .csparam vdd={vdd}
 
 * ------------------------------------------------------------------------------

@@ -120,8 +120,11 @@ short form with what was done.
      - Capacitive reset: a hold capacitor closes the OTA loop in phi1 through
        a summing-node switch on phi1a; it is precharged to the summing-node
        level in phi2, which sets that level. The reset-phase loop has a
-       feedback factor of Chold/(Chold + C1 + C2 + Cp).
-     - Bench ``stability`` measures that loop; the preamplifier notes give
+       feedback factor of Chold/(Chold + C1 + C2 + Cp). The sequencer
+       presets the summing nodes in the SETTLE cycle of every read, since a
+       saturated read is otherwise shed only slowly.
+     - Bench ``stability`` measures that loop; bench ``taps`` reads an open
+       fuse and then an intact one on every tap; the preamplifier notes give
        the charge equations.
    * - M2
      - cds_en decoded from SENSE falls one clock-to-output delay after the

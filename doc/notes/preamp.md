@@ -16,7 +16,7 @@ The ports are listed below in their .subckt order.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ibias | input | 10 uA bench current, sunk in a diode |
-| rst_n | input | reset, low active |
+| rst_n | input | reset, low active (amp_rst_n of the sequencer: low in chip reset and in every SETTLE cycle) |
 | inp, inn | input | fuse node F, selected ladder tap S |
 | outp, outn | output | outp - outn = +G (inp - inn), common mode oref |
 | phi1, phi1_b, phi1a, phi1a_b | input | reset phase and its advanced copy |
@@ -84,10 +84,12 @@ The loop margins and cm_settle_mv are from benches/stability.sp, and the rest fr
 
 | Corner | OTA DC gain | dm_phase_margin_deg | cm_phase_margin_deg | cm_settle_mv | xref (V) | oref (V) | Supply current (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 61.0 | 114.7 | 104.7 | 11.8 | 0.41 | 0.50 | 59.0 |
-| ss_cold | 54.8 | 119.3 | 97.0 | 2.6 | 0.26 | 0.45 | 50.7 |
-| ff_hot | 66.2 | 113.5 | 106.9 | 16.3 | 0.60 | 0.55 | 66.7 |
-| ff_hot_rwcs | 57.7 | 115.1 | 107.8 | 23.2 | 0.53 | 0.55 | 66.5 |
+| tt | 61.0 | 114.7 | 104.7 | 3.3 | 0.41 | 0.50 | 59.0 |
+| ss_cold | 54.8 | 119.3 | 97.0 | 6.2 | 0.26 | 0.45 | 50.7 |
+| ff_hot | 66.2 | 113.5 | 106.9 | 14.6 | 0.60 | 0.55 | 66.7 |
+| ff_hot_rwcs | 57.7 | 115.1 | 107.8 | 9.4 | 0.53 | 0.55 | 66.5 |
+
+cm_settle_mv is taken with the reset released 300 ns after power-up, the earliest that the sequencer can end its first SETTLE cycle.
 
 At tt the reset-phase loop gain at 10 kHz is 10 dB for the differential loop and 21 dB for the common-mode loop. The supply current at tt splits into 48 uA of tail, 2 uA each in Mbm, the replica and the cascode bias, 3 uA in the xref branch and 2 uA in the oref divider.
 
@@ -102,10 +104,11 @@ The full-scale memory test of benches/preamp_dev.sp holds F at 0.3 V until 400 n
 - Tail current 19 % high. Mbm had its drain 0.3 V above the diode. It now has two 1.7u fingers.
 - False operating point in the stability bench. The unclamped CMFB drive went below ground, turned on the off switches at the CMFB node and pulled vbias to -0.6 V. The drive is now clamped to 0.1 to 0.6 V.
 - Timestep too small at ff_hot in the start-up transient (node tail). A 0.2 ns maximum step fixed it.
+- Timestep too small at ff_hot_rwcs in the same transient (node xref, at a phase edge during reset), after the junction areas of Mnx were set by the kit's odd-finger rule. A 0.1 ns maximum step fixed it.
 
 ## 7 Open items
 
-- A saturated read is not cleared. When the output saturates in phi2, the island keeps a differential charge error of about 0.3 V, which the OTA cannot absorb through Chold in the next phi1, so the output stays saturated. The error decays only through the Chold precharge, at 0.84 per cycle, whatever the OTA gain. One FLUSH cycle therefore leaves about 0.7 of a full-scale output. Clearing it needs the summing nodes tied to xref for a short time at the start of phi1, or the preamplifier reset asserted for the FLUSH cycle.
-- cm_settle_mv is 2.6 mV at ss_cold but 12 to 23 mV at tt and ff_hot. xref (100 kOhm source) and oref (146 kOhm source) are still settling when reset is released 110 ns after power-up, so Cc is preset about 25 mV off, and the island common mode, which starts up to 50 mV off, recovers at 0.84 per cycle.
+- A saturated read is not cleared by the CDS cycles alone. When the output saturates in phi2, the island keeps a differential charge error of about 0.3 V, which the OTA cannot absorb through Chold in the next phi1. The error decays only through the Chold precharge, at 0.84 per cycle, whatever the OTA gain, so one FLUSH cycle leaves about 0.7 of a full-scale output. The sequencer therefore holds rst_n low for the SETTLE cycle of every read and margin step, which presets the island before FLUSH. An open fuse followed by an intact one on the low tap read wrong before this change and reads right after it (taps bench at tt).
+- cm_settle_mv is 3 to 15 mV. xref (100 kOhm source) and oref (146 kOhm source) are still settling when the first reset is released, so Cc is preset a few mV off, and the island common mode recovers at 0.84 per cycle.
 - The reset-phase differential loop gain is 10 dB, set by Chold against the gate-drain capacitance of the pair.
 - The stability bench addresses the hold and sense capacitors by their instance names (xchp0, xccp0 and so on) and the Cc node (cp, cn), which an extracted netlist must keep.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The comparator is a PMOS-input StrongARM latch followed by a NOR SR latch. Its inputs are the preamplifier outputs at a common mode of about 0.30 V, which an NMOS pair could not take at 1.08 V. The latch evaluates while lclk is high and resets while lclk is low. In reset, four NMOS switches pull both drain nodes (dn1, dn2) and both outputs (outn, outp) to ground. Both outputs low is the hold state of the NOR SR latch, so cmp_q keeps the last decision through the reset. cmp_q is 1 when V(inp) was above V(inn) at the rising edge of lclk.
+The comparator is a PMOS-input StrongARM latch followed by a NOR SR latch. Its inputs are the preamplifier outputs at the output common mode oref of the preamplifier, 0.45 V at ss_cold to 0.55 V at ff_hot, which an NMOS pair could not take at 1.08 V. The latch evaluates while lclk is high and resets while lclk is low. In reset, four NMOS switches pull both drain nodes (dn1, dn2) and both outputs (outn, outp) to ground. Both outputs low is the hold state of the NOR SR latch, so cmp_q keeps the last decision through the reset. cmp_q is 1 when V(inp) was above V(inn) at the rising edge of lclk.
 
 Each latch output drives two inverters in series before the SR latch. The first inverter gives outp and outn the same load whatever state the SR latch holds. lclk passes through one inverter (lclk_b) to the reset switches and through two more to the tail gate, so the reset switches are off before the tail conducts.
 
@@ -12,7 +12,7 @@ The table below lists the ports in their .subckt order.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | lclk | input | strobe, high evaluates |
-| inp, inn | input | preamplifier outputs, about 0.30 V common mode |
+| inp, inn | input | preamplifier outputs, 0.45 to 0.55 V common mode |
 | cmp_q | output | 1 when inp was above inn at the strobe |
 
 ## 2 Sizing
@@ -60,3 +60,7 @@ The offset is found by bisection within one ngspice session. The static differen
 
 - The 20 mV decision at ss_cold takes 2.2 ns to cmp_q against about 2 ns. A stronger tail is faster and raises the offset. The clock generator's lclk leads the fall of phi2 by 1.98 ns at ss_cold and 1.55 ns at tt. The regeneration ends before cmp_q switches, but whether it ends before phi2 falls at ss_cold has not been measured, and the whole-path testbench should show it.
 - The common-mode kickback reaches 46 to 90 mV through the 5 kOhm of the testbench. It is equal on both inputs to within the differential figure above, which is reached only after the decision. The preamplifier testbench should confirm that its closed loop recovers before phi2 ends.
+
+## Input common mode
+
+The figures above were taken with the inputs at 0.30 V, the preamplifier's first output level. The preamplifier now holds its outputs at oref (0.45 to 0.55 V), and benches/strongarm_dev.sp now drives 0.50 V. One run of that bench at ss_cold with the inputs at 0.45 V resolved 0.2 mV, with a decision delay of 3.3 ns at 1 mV. The offset sigma has not been run again at the new level.

@@ -65,13 +65,39 @@ later.
 ## 2 Results
 
 The table below is the specification table that `signoff run
-signoff/krimar.toml` wrote (spec/table.md) in the CI run of this landing.
-Every figure is from the xschem schematics with estimated wire loads, since no
-block is drawn yet; none is from an extracted layout. The offset rows ask for
-the extracted preamplifier, so their figures stand for the schematic until the
-layout exists.
+signoff/krimar.toml` (signoff 1.6c) wrote in `.ci/run` on a clean clone of
+this landing, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and 30
+fixed-seed mismatch samples at each corner for the offset rows. Every figure
+is from the xschem schematics with estimated wire loads, since no block is
+drawn yet, and none is from an extracted layout. The offset rows ask for the
+extracted preamplifier, so their figures stand for the schematic until the
+layout exists. The last six rows are the project's own.
 
-RESULTS-TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Residual sense offset after CDS, referred to the fuse node, mean plus and minus 3 sigma, extracted preamplifier | at least -3, at most 3 | 2.1339 | mV | ss_cold, 3sigma of 30 samples | -1.4634 | 2.1339 | met on the schematic |
+| Stretch goal for the residual sense offset | at least -1.5, at most 1.5 | 2.1339 | mV | ss_cold, 3sigma of 30 samples | -1.4634 | 2.1339 | missed on the schematic (stretch) |
+| Fuses at 0.9 and 1.1 times the reference resistor read correctly on the normal tap, applied in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Intact, open and 0.9 and 1.1 times each tap ratio read correctly on all three taps, in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Read-enable to latched data with a 20 MHz clock, worst enable phase | at most 400 | 324.7 | ns | ss_cold | 324.3 | 324.7 | met on the schematic |
+| Largest voltage across the fuse for any fuse from intact to open, during reads | at most 0.3 | 0.2612 | V | ff_hot_rwcs | 0.22786 | 0.2612 | met on the schematic |
+| Preamplifier differential loop phase margin in the reset phase | at least 60 | 119.34 | deg | ss_cold | 119.34 | 119.34 | met on the schematic |
+| Preamplifier common-mode feedback loop phase margin in the reset phase | at least 60 | 97.021 | deg | ss_cold | 97.021 | 107.83 | met on the schematic |
+| Average supply current during continuous reads, bench read, reference and bias currents excluded | at most 150 | 99.715 | uA | tt | 99.715 | 99.715 | met on the schematic |
+| Largest difference between model and transistor trip ratio over the three taps | at most 2 |  | % |  |  |  | not measured |
+| Share of self-checks passed by the sequencer testbench | at least 1 |  |  |  |  |  | not measured |
+| Share of sequencer output bits known after reset | at least 1 |  |  |  |  |  | not measured |
+| Detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
+| Setup slack of the routed sequencer, slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack of the routed sequencer, slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Preamplifier output common mode at the first strobe after the earliest reset release from power-up, against its final value | at most 20 | 14.54 | mV | ff_hot | 3.1399 | 14.54 | met on the schematic |
+| Gap from the fall of phi1 to the rise of phi2 | at least 0.5, at most 3 | 0.9232 | ns | ff_hot | 0.9232 | 1.6493 | met on the schematic |
+| Gap from the fall of phi2 to the rise of phi1 | at least 0.5, at most 3 | 0.9231 | ns | ff_hot | 0.9231 | 1.6492 | met on the schematic |
+| phi1a falls ahead of phi1 | at least 0.3 | 0.4243 | ns | ff_hot | 0.4243 | 0.4968 | met on the schematic |
+| phi2a falls ahead of phi2 | at least 0.3 | 0.4244 | ns | ff_hot | 0.4244 | 0.4969 | met on the schematic |
+| lclk rises ahead of the fall of phi2, so the latch decides on a closed loop | at least 0.5 | 1.4577 | ns | ff_hot | 1.4577 | 1.9759 | met on the schematic |
 
 Rows that are not met or not built yet are listed in signoff/pending, with
 their reasons.
@@ -89,9 +115,9 @@ Two commands do the whole set-up and the work:
 
 ## 4 Tools
 
-The project needs the machine's EDA tools (ngspice, xschem, Yosys with
-read_slang, Icarus Verilog) and the IHP SG13G2 kit under `PDK_ROOT`, plus
-Python 3 with numpy and pytest. It also needs `signoff`, the sign-off command
+The project needs the machine's EDA tools (ngspice, xschem and Yosys with
+read_slang) and the IHP SG13G2 kit under `PDK_ROOT`, plus Python 3 with numpy
+and pytest. It also needs `signoff`, the sign-off command
 of this machine: it simulates every bench at every corner and mismatch sample
 that the locked limits name, and judges each row. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -113,7 +139,20 @@ is on the pending list.
 
 ## 6 Run times
 
-The times below are CPU seconds of single runs on this machine, measured with
-`signoff sim` at tt.
+The times below were measured in the same CI run, on 8 cores with one
+ngspice thread a run. A bench run's time is that of one run at tt.
 
-RUN-TIMES
+| Run | Time |
+|---|---|
+| offset, one mismatch sample (8 reads, 2.6 us simulated) | 88 s mean over 120 samples (76 to 115 s) |
+| taps (15 reads back to back, 4.1 us) | 518 s |
+| read (4 reads, 2.1 us) | 268 s |
+| latency (single and margin read, 1.9 us) | 249 s |
+| supply (continuous reads, 1.7 us) | 201 s |
+| stability, clockgen, clamp | 11 s, 19 s, under 10 s |
+| whole `signoff run`, all corners, samples and the planted fault | 1842 s wall |
+| whole `.ci/run` | 1849 s wall, 13442 s of CPU |
+
+The whole-path benches carry the synthesised sequencer (78 cells) as
+transistors, which sets their cost. The offset rows take about 60 % of the
+CPU time of a run.

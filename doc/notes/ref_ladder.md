@@ -28,7 +28,7 @@ Each unit is 3 um x 11.29 um (34 um2), which gives 998.6 Ohm at tt. A dummy unit
 
 ## 3 Results
 
-The trip voltage V_T = I_read R_ref was taken from the clamp bench, with R_ref measured from the voltage across the two units above the normal tap.
+The trip voltage V_T = I_read R_ref was taken from `signoff sim` runs of the clamp bench on the schematic netlists, with R_ref measured from the voltage across the two units above the normal tap.
 
 | Corner | R_ref (Ohm) | V_T (mV) |
 |---|---|---|

@@ -23,6 +23,11 @@ with SETTLE.
 
 ## 2 Timing
 
+The figures below follow from the state sequence. The latency bench measured
+324.3 to 324.7 ns from read_en to data_valid over the four corners, in both
+modes, on the schematic netlists with the sequencer as transistors (CI run of
+`signoff run signoff/krimar.toml`).
+
 | Figure | Periods | At 20 MHz |
 |---|---|---|
 | read_en to data_valid, worst enable phase | 6.5 | 325 ns |

@@ -81,7 +81,8 @@ estimated wire loads, since no block is drawn yet.
      - serious
      - Faults aim at short rows; the offset bisection takes seven reads in
        one ngspice session; tap cases run back to back.
-     - README section 5 records the measured bench and CI times.
+     - The run-time section of the README records the measured bench and
+       CI times.
    * - R8
      - Summing nodes at 0.30 V and outputs at 0.35 V cannot both hold in a
        unity-gain reset.

@@ -38,7 +38,7 @@ I_read (R_trip - R_ref), referred to the fuse node.
   two steps 0.2 ns apart past 1 us printed as the same time. The generator now
   writes times in ns with three decimals and refuses a step that lands on the
   ramp before it.
-- The read deck took 590 s of CPU for 2.1 us at reltol = 1e-4 with SPARSE.
+- The read deck (schematic netlists, tt, `signoff sim`) took 590 s of CPU for 2.1 us at reltol = 1e-4 with SPARSE.
   With gear integration, reltol = 1e-3 and KLU it takes about 300 s. The
   offset bench, whose decision is a few mV at the latch input, keeps
   reltol = 1e-4.

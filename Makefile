@@ -17,7 +17,7 @@ DECKS       := benches/read.sp benches/taps.sp benches/latency.sp benches/supply
 
 .PHONY: all schematics netlists logic decks run read signoff tests clean
 
-all: netlists logic
+all: netlists logic layout
 
 # ------------------------------------------------------------------------------
 # Schematics and their netlists
@@ -67,6 +67,7 @@ read: all
 
 signoff: all
 	signoff run signoff/krimar.toml
+	signoff run signoff/preamp.toml
 
 run: read
 
@@ -80,3 +81,103 @@ tests:
 
 clean:
 	rm -rf $(BUILD) spec
+
+# ------------------------------------------------------------------------------
+# Crossings and development benches, run by hand and never by CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings legs-dev strongarm-dev
+
+crossings: all
+	signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS)
+
+# Both benches are listed in the sign-off configuration, which runs no bench
+# that no row uses.
+legs-dev: netlists
+	signoff sim signoff/krimar.toml legs_dev --corner $(DEV_CORNERS) -j 2 --out $(BUILD)/dev/legs_dev
+
+strongarm-dev: netlists
+	signoff sim signoff/krimar.toml strongarm_dev --corner $(DEV_CORNERS) -j 2 --out $(BUILD)/dev/strongarm_dev
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot layout-rules layout-coupling
+
+# Switching lines and the high-impedance nodes that they must stay off
+SWITCHING_LINES := phi1 phi1_b phi1a phi1a_b phi2 phi2_b phi2a phi2a_b rst rst_d_n rst_n
+QUIET_NODES     := cmfb cc_cmfb rst_cmfb oref xref vbias vcasc pbias hp hn cp cn sp_t sp_b sn_t sn_b
+comma := ,
+space := $(empty) $(empty)
+
+layout: $(BUILD)/layout/preamp.gds
+
+# Magic stops at a script error without writing the GDS, so an old one is removed first
+$(BUILD)/layout/preamp.gds: scripts/layout/preamp.tcl scripts/layout/extblock.py
+	@mkdir -p $(@D)
+	rm -rf $@ $(BUILD)/layout/cells
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(BUILD)/layout/magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) scripts/layout/extblock.py $@ preamp
+
+layout-plot: $(BUILD)/layout/preamp.gds scripts/layout/plot.py
+	@mkdir -p doc/img
+	$(PYTHON_EXE) scripts/layout/plot.py $< preamp doc/img/preamp_layout.png
+
+layout-rules: $(BUILD)/layout/preamp.gds
+	$(PYTHON_EXE) scripts/layout/rules.py $< preamp
+
+# The extraction is signoff's, so it is run here on every call
+layout-coupling: $(BUILD)/layout/preamp.gds
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) scripts/layout/coupling.py $(BUILD)/extracted/preamp.spice xp xn
+	$(PYTHON) scripts/layout/coupling.py $(BUILD)/extracted/preamp.spice \
+	    --nodes $(subst $(space),$(comma),$(QUIET_NODES)) --lines $(subst $(space),$(comma),$(SWITCHING_LINES))
+
+# ------------------------------------------------------------------------------
+# Development benches
+# ------------------------------------------------------------------------------
+
+DEV_CORNERS ?= tt,ss_cold,ff_hot,ff_hot_rwcs
+
+.PHONY: preamp-dev
+
+# The configuration adds the bench to the sign-off one, for its corners and
+# cells only. The bench reads devices by instance name, so it runs on the
+# schematic.
+preamp-dev: netlists
+	@mkdir -p $(BUILD)/dev
+	printf 'include = "signoff/krimar.toml"\n\n[[bench]]\nname = "preamp_dev"\ndeck = "benches/preamp_dev.sp"\n' \
+	    >$(BUILD)/dev/preamp_dev.toml
+	signoff sim $(BUILD)/dev/preamp_dev.toml preamp_dev --schematic --corner $(DEV_CORNERS) -j 2 \
+	    --out $(BUILD)/dev/preamp_dev
+
+# ------------------------------------------------------------------------------
+# Offset breakdown, mismatch in one block at a time, run by hand
+# ------------------------------------------------------------------------------
+
+BREAKDOWN_GROUPS  ?= none strongarm preamp sense_legs,ref_ladder,clockgen \
+                     preamp:XM1+XM2 preamp:XM3+XM4+XM5+XM6+XM7+XM8+XMtail \
+                     preamp:XC1+XC2+XCh+XCc+XCs preamp:XS+XR1+XR2+XR3+XR4+XR5+XR6
+BREAKDOWN_CORNER  ?= ss_cold
+BREAKDOWN_SAMPLES ?= 10
+
+.PHONY: offset-breakdown
+
+# "none" keeps no mismatch, so its two samples give the systematic part
+offset-breakdown: all
+	@for group in $(BREAKDOWN_GROUPS); do \
+	    tag=$$(echo "$$group" | tr ':+,' '___'); \
+	    samples=$(BREAKDOWN_SAMPLES); [ "$$group" = none ] && samples=2; \
+	    $(PYTHON) scripts/mismatch_only.py $(BUILD)/xschem "$(BUILD)/breakdown/$$group" "$$group" || exit 1; \
+	    signoff sim sweeps/offset_breakdown.toml offset --corner $(BREAKDOWN_CORNER) \
+	        --samples $$samples -j 2 -D "block=$$group" --out $(BUILD)/breakdown/run_$$tag \
+	        >$(BUILD)/breakdown/run_$$tag.log 2>&1; \
+	    grep -h 'offset ' $(BUILD)/breakdown/run_$$tag.log | sed "s/^/$$group: /"; \
+	done

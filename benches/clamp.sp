@@ -21,7 +21,7 @@ xclamp2 iclamp2 vbench bench_isrc i=20u
 * ------------------------------------------------------------------------------
 * Swept fuse
 * ------------------------------------------------------------------------------
-xlegs   vdd 0 leg_en iread iref iclamp fuse ref_top sense_legs
+xlegs   vdd 0 leg_en iread iref iclamp fuse ref_top drive drive sense_legs
 xladder vdd 0 ref_top fuse tap_low tap_norm tap_high sel ref_ladder
 rfuse   fuse 0 R=1e9 tc1=3.1e-3
 
@@ -33,7 +33,7 @@ cwsel  sel  0 5f
 * ------------------------------------------------------------------------------
 * No fuse element
 * ------------------------------------------------------------------------------
-xlegs2   vdd 0 leg_en2 iread2 iref2 iclamp2 fuse2 ref_top2 sense_legs
+xlegs2   vdd 0 leg_en2 iread2 iref2 iclamp2 fuse2 ref_top2 drive2 drive2 sense_legs
 xladder2 vdd 0 ref_top2 fuse2 tap_low tap_norm tap_high sel2 ref_ladder
 
 xcfuse2 fuse2 0 cap_cmim w=11.5u l=11.5u m=1

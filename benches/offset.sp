@@ -8,7 +8,7 @@ offset.sp    residual sense offset on the normal tap, by bisection
 .include ../spice/krimar.spice
 
 * Supplies
-vdd    vdd    0 pwl(0 0 20n {vdd})
+vdd    vdd    0 dc {vdd} pwl(0 0 20n {vdd})
 vbench vbench 0 {vdd}
 
 * Bench currents, with ammeters on the read and reference legs
@@ -26,14 +26,16 @@ cp_clamp iclamp 0 0.2p
 cp_bias  ibias  0 0.2p
 
 * Logic through kit inverters (sources carry the complements)
-* One read as the sequencer runs it: power-up, the legs on at 100 ns, the
-* preamplifier in reset until the end of SETTLE at 200 ns, one FLUSH cycle,
-* SENSE from 250 ns, strobe at 300 ns. cds_en is high from mid-SENSE to
-* mid-CAPTURE, as the sequencer's falling-edge register gives it.
+* One read as the sequencer runs it: power-up, the legs on at 20 ns, the
+* preamplifier in reset until the end of SETTLE at 150 ns, one FLUSH cycle,
+* SENSE from 200 ns, strobe at 250 ns and the decision 10 ns later. cds_en
+* is high from mid-SENSE to mid-CAPTURE, as the sequencer's falling-edge
+* register gives it. The dc value of the leg source turns the legs on for
+* the operating point.
 vs_clk  s_clk  0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
-vs_rst  s_rst  0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
-vs_leg  s_leg  0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-vs_cds  s_cds  0 pwl(0 {vdd} 275n {vdd} 275.2n 0 325n 0 325.2n {vdd})
+vs_rst  s_rst  0 pwl(0 {vdd} 150n {vdd} 150.2n 0)
+vs_leg  s_leg  0 dc 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+vs_cds  s_cds  0 pwl(0 {vdd} 225n {vdd} 225.2n 0)
 vs_low  s_low  0 {vdd}
 vs_norm s_norm 0 0
 vs_high s_high 0 {vdd}
@@ -55,7 +57,7 @@ xl_cmp l_cmp cmp_q vbench 0 sg13g2_inv_1
 * Fuse
 rfuse fuse 0 4k tc1=3.1e-3
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1
@@ -63,48 +65,55 @@ let warm = 1 + 3.1e-3 * ($temp - 27)
 set warmth = "$&warm"
 
 * R_ref of this sample
-* Taken at 245 ns of each read, before SENSE, from the normal tap and the
-* reference current. The bleeder adds (V_F - V_S) / R_b at the tap, with
-* R_b = 4 R_ref, so R_ref = (5 V_S - V_F) / (4 I_ref). The first read uses
-* the nominal 4 kOhm; the bisection is centred on its estimate.
-set rref = 4000
-set center = 4000
-set lower = -0.1
-set upper = 0.1
+* From the operating point with the legs on and the nominal fuse, where the
+* preamplifier draws no charge from the tap. The bleeder adds
+* (V_F - V_S) / R_b at the tap, with R_b = 4 R_ref, so
+* R_ref = (5 V_S - V_F) / (4 I_ref).
+alter rfuse = 4000 / $warmth
+op
+let estimate = (5 * v(xcore.sel) - v(fuse)) / (4 * i(vm_ref))
+let iread = i(vm_read)
+let half = v(vdd) / 2
+set rref = "$&estimate"
+set ireadnow = "$&iread"
+set half = "$&half"
+echo "r_ref_ohm = $rref"
+
+* Bisection of the trip point over plus and minus 3.2 mV at the fuse node
+* Five reads leave a step of 0.2 mV. A search that ends on a limit has no
+* trip point inside the range, so it stops with an error and prints no
+* figure.
+let span = 3.2e-3 / (estimate * iread)
+set upper = "$&span"
+let span = -span
+set lower = "$&span"
 set mid = 0
-set first = 1
-repeat 8
-  alter rfuse = $center * (1 + $mid) / $warmth
-  tran 0.1n 320n 0 1n
-  meas tran vsel find v(xcore.sel) at=245n
-  meas tran vfuse find v(fuse) at=245n
-  meas tran iref find i(vm_ref) at=245n
-  meas tran iread find i(vm_read) at=245n
-  let estimate = (5 * vsel - vfuse) / (4 * iref)
-  set rref = "$&estimate"
-  set ireadnow = "$&iread"
+set lower_moved = 0
+set upper_moved = 0
+save cmp_q
+repeat 5
+  alter rfuse = $rref * (1 + $mid) / $warmth
+  tran 0.1n 260n 0 1n
   let decision = v(cmp_q)[length(v(cmp_q)) - 1]
-  let half = v(vdd)[length(v(vdd)) - 1] / 2
-  echo "read of $center * (1 + $mid): $&decision, r_ref $rref"
-  if $first = 1
-    set center = $rref
+  echo "read at $rref * (1 + $mid): $&decision"
+  if decision > $half
+    set upper = $mid
+    set upper_moved = 1
   else
-    if decision > half
-      set upper = $mid
-    else
-      set lower = $mid
-    end
+    set lower = $mid
+    set lower_moved = 1
   end
-  set first = 0
   let middle = ($lower + $upper) / 2
   set mid = "$&middle"
   destroy
 end
 
-let trip = $center * (1 + $mid) / $rref - 1
-let offset = trip * $rref * $ireadnow * 1000
-echo "r_ref_ohm = $rref"
-echo "trip_ratio_error = $&trip"
-echo "offset_mv = $&offset"
+if $lower_moved = 0 | $upper_moved = 0
+  echo "Error: the trip point lies outside plus and minus 3.2 mV at the fuse node"
+else
+  let offset = $mid * $rref * $ireadnow * 1000
+  echo "trip_ratio_error = $mid"
+  echo "offset_mv = $&offset"
+end
 .endc
 .end

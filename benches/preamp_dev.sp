@@ -18,8 +18,9 @@ xib    ibias  vbench bench_isrc i=10u
 * ------------------------------------------------------------------------------
 
 * The fuse node sits at full scale (open fuse) until 400 ns, then 2.6 mV
-* below the tap, so the strobes at 450 ns and 500 ns show the memory of a
-* saturated read after one and two cycles.
+* below the tap. The read after it runs as the sequencer gives it: SETTLE
+* (rst_n low) from 400 to 450 ns, FLUSH, SENSE and the strobe at 550 ns, so
+* that strobe shows what a saturated read leaves to the next one.
 vfuse fuse_src 0 pwl(0 0.3 400n 0.3 400.2n 0.0774)
 rfuse fuse_src inp 3k
 vtap  tap_src  0 0.08
@@ -32,7 +33,7 @@ rtap  tap_src  inn 3k
 * Each source carries the complement of its pin.  The dc values hold the
 * phi1 state with reset released for the AC runs, and the waveforms run a
 * 20 MHz cycle with clk rising at every 50 ns for the start-up run.
-vrst_n   rst_n_src   0 dc 0     pwl(0 {vdd} 110n {vdd} 110.1n 0)
+vrst_n   rst_n_src   0 dc 0     pwl(0 {vdd} 110n {vdd} 110.1n 0 400n 0 400.1n {vdd} 450n {vdd} 450.1n 0)
 vphi1    phi1_src    0 dc 0     pulse({vdd} 0 1.6n  0.1n 0.1n 23.9n 50n)
 vphi1_b  phi1_b_src  0 dc {vdd} pulse(0 {vdd} 1.6n  0.1n 0.1n 23.9n 50n)
 vphi1a   phi1a_src   0 dc 0     pulse({vdd} 0 1.6n  0.1n 0.1n 23.5n 50n)
@@ -57,7 +58,7 @@ xd_phi2a_b phi2a_b phi2a_b_src vbench bench_pin
 * ------------------------------------------------------------------------------
 
 xdut vdd 0 ibias rst_n inp inn outp outn phi1 phi1_b phi1a phi1a_b
-+    phi2 phi2_b phi2a phi2a_b preamp
++    phi2 phi2_b phi2a phi2a_b outp outn cmfb cmfb cmfb preamp
 xlatch_p outp 0 cap_cmim w=2.2u l=2.2u
 xlatch_n outn 0 cap_cmim w=2.2u l=2.2u
 
@@ -69,45 +70,48 @@ xlatch_n outn 0 cap_cmim w=2.2u l=2.2u
 * summing node oref - xref below the output, and a clamped drive holds the
 * output common mode at oref.  vinj adds a differential offset to the DC
 * feedback, so the open-loop gain is the output change over the change at
-* the summing nodes.  In the transient both drives are off.
+* the summing nodes.  In the transient the series resistors (1 POhm) open
+* both drives. With the drives closed, the transient stopped at the first
+* phase edge at ff_hot (timestep too small at the bias source).
 vinj   inj  0 dc 0
 bdc_p  hdc_p 0 v=v(outp) - v(xdut.oref) + v(xdut.xref) + v(inj)/2
 bdc_n  hdc_n 0 v=v(outn) - v(xdut.oref) + v(xdut.xref) - v(inj)/2
-ldc_p  hdc_p xdut.hp 1e6
-ldc_n  hdc_n xdut.hn 1e6
-vgain  cm_gain 0 dc 0
+ldc_p  hdc_p ldc_p 1e6
+ldc_n  hdc_n ldc_n 1e6
+rdc_p  ldc_p xdut.hp 1e15
+rdc_n  ldc_n xdut.hn 1e15
+vgain  cm_gain 0 dc 100
 bcmfb  cm_drive 0 v=min(max(v(xdut.vbias) + v(cm_gain)*((v(outp)+v(outn))/2 - v(xdut.oref)), 0.1), 0.6)
-ldc_cm cm_drive xdut.cmfb 1e6
+ldc_cm cm_drive ldc_c 1e6
+rdc_cm ldc_c cmfb 1e15
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save outp outn xdut.xp xdut.xn vdd#branch
-tran 0.1n 810n 0 0.2n
+tran 0.1n 810n 0 0.1n
 
 * gain, levels and memory at the strobes
+* The final strobe at 800 ns is seven cycles after the reset, where the
+* linear memory of 0.17 a cycle has died out.
 let outdm = v(outp) - v(outn)
 let outcm = (v(outp) + v(outn))/2
 let xcm = (v(xdut.xp) + v(xdut.xn))/2
 meas tran dm_full find outdm at=400n
-meas tran dm_one find outdm at=450n
-meas tran dm_two find outdm at=500n
+meas tran dm_read find outdm at=550n
 meas tran dm_final find outdm at=800n
 meas tran cm_final find outcm at=800n
 meas tran xcm_final find xcm at=800n
 let gain = -dm_final/2.6e-3
-let residue_one = (dm_one - dm_final)/(dm_full - dm_final)
-let residue_two = (dm_two - dm_final)/(dm_full - dm_final)
-let residue_one_mv = 1000*(dm_one - dm_final)/gain
-let residue_two_mv = 1000*(dm_two - dm_final)/gain
+let residue = (dm_read - dm_final)/(dm_full - dm_final)
+let residue_mv = 1000*(dm_read - dm_final)/gain
+echo "full_scale_v = $&dm_full"
 echo "closed_loop_gain = $&gain"
 echo "out_cm_v = $&cm_final"
 echo "sum_cm_v = $&xcm_final"
-echo "residue_one = $&residue_one"
-echo "residue_two = $&residue_two"
-echo "residue_one_mv = $&residue_one_mv"
-echo "residue_two_mv = $&residue_two_mv"
+echo "residue = $&residue"
+echo "residue_mv = $&residue_mv"
 
 * supply current over four cycles
 meas tran idd avg i(vdd) from=600n to=800n
@@ -116,7 +120,9 @@ echo "idd_ua = $&idd_ua"
 
 
 * operating point and open-loop DC gain, phi1 state from the dc values
-alter vgain dc=100
+alter rdc_p = 1
+alter rdc_n = 1
+alter rdc_cm = 1
 op
 let m1_ids = @n.xdut.xm1.nsg13_lv_pmos[ids]
 echo "m1_ids = $&m1_ids"

@@ -54,61 +54,72 @@ xd_phi2a_b phi2a_b phi2a_b_src vbench bench_pin
 * ------------------------------------------------------------------------------
 
 xdut vdd 0 ibias rst_n inp inn outp outn phi1 phi1_b phi1a phi1a_b
-+    phi2 phi2_b phi2a phi2a_b preamp
++    phi2 phi2_b phi2a phi2a_b hold_outp hold_outn cmfb cc_cmfb rst_cmfb preamp
 xlatch_p outp 0 cap_cmim w=2.2u l=2.2u
 xlatch_n outn 0 cap_cmim w=2.2u l=2.2u
 
 * ------------------------------------------------------------------------------
-* Loop breaks for the AC runs
+* Loop breaks at the preamplifier's pins
 * ------------------------------------------------------------------------------
 
-* The differential loop is broken at the hold capacitors and the CMFB loop at
-* the sense capacitors Cc.  The cell's own capacitors are set to 1 aF by
-* alter, and the bench capacitors below take their value, so each loop closes
-* through a Tian probe (vprobe in series, iprobe into its return side).  In
-* the start-up run the bench capacitors stay at 1 aF and the probes are shorts.
-cbench_hp  ret_hp   outp 1e-18
-cbench_hn  ret_hn   outn 1e-18
-vprobe_hp  xdut.hp  ret_hp dc 0 ac 0
-vprobe_hn  xdut.hn  ret_hn dc 0 ac 0
-iprobe_hp  0 ret_hp dc 0 ac 0
-iprobe_hn  0 ret_hn dc 0 ac 0
+* Each loop closes through a Tian probe in the tie that the level above
+* makes: vprobe in series, iprobe into its return side.  The differential
+* loop opens between the hold capacitors and the outputs, the CMFB loop
+* between Cc and the CMFB gates, and the preset loop between the reset
+* short R4 and the CMFB gates.  Outside its own AC run every probe is a
+* short, so the start-up run sees the cell as the top level ties it.
+vprobe_hp hold_outp outp dc 0 ac 0
+vprobe_hn hold_outn outn dc 0 ac 0
+iprobe_hp 0 outp dc 0 ac 0
+iprobe_hn 0 outn dc 0 ac 0
+vprobe_cm cmfb cc_cmfb dc 0 ac 0
+iprobe_cm 0 cc_cmfb dc 0 ac 0
+vprobe_rs cmfb rst_cmfb dc 0 ac 0
+iprobe_rs 0 rst_cmfb dc 0 ac 0
 
-cbench_cp  ret_cm   xdut.cp 1e-18
-cbench_cn  ret_cm   xdut.cn 1e-18
-vprobe_cm  xdut.cmfb ret_cm dc 0 ac 0
-iprobe_cm  0 ret_cm dc 0 ac 0
+* ------------------------------------------------------------------------------
+* DC paths for the phi1 operating point
+* ------------------------------------------------------------------------------
 
 * The summing nodes and the CMFB node have no DC path in the phi1 state.  The
 * 1 MH inductors give them one for the operating point and are open in the
 * AC band (63 GOhm at 10 kHz, 200 times the reactance of a 50 fF Chold).
-* At DC each half is tied in unity gain with the summing node shifted down
+* At DC each half is tied in unity gain with its hold plate shifted down
 * from the output by oref - xref, and the CMFB node is driven so that the
 * output common mode equals oref.  This is where the precharge and the
 * switched CMFB hold the two levels.  The CMFB drive is clamped, because
 * below ground it turns on the off switches at the CMFB node and the
-* operating point lands on a false solution.  In the start-up run the
-* inductors carry under a picoampere.
-bdc_hp hdc_p 0 v=v(outp) - v(xdut.oref) + v(xdut.xref)
-bdc_hn hdc_n 0 v=v(outn) - v(xdut.oref) + v(xdut.xref)
-ldc_hp hdc_p ret_hp 1e6
-ldc_hn hdc_n ret_hn 1e6
+* operating point lands on a false solution.  Each drive reads and feeds
+* its loop on the two sides of the probe, so the probe breaks it as well.
+* The series resistors open these paths (1 POhm) for the start-up run and
+* for the preset loop, where the reset switches set the same nodes.
+bdc_hp hdc_p 0 v=v(hold_outp) - v(xdut.oref) + v(xdut.xref)
+bdc_hn hdc_n 0 v=v(hold_outn) - v(xdut.oref) + v(xdut.xref)
+ldc_hp hdc_p ldc_p 1e6
+ldc_hn hdc_n ldc_n 1e6
+rdc_hp ldc_p xdut.hp 1e15
+rdc_hn ldc_n xdut.hn 1e15
 bavg   out_avg 0 v=(v(outp)+v(outn))/2
 vgain  cm_gain 0 dc 100
 bcmfb  cm_drive 0 v=min(max(v(xdut.vbias) + v(cm_gain)*(v(out_avg) - v(xdut.oref)), 0.1), 0.6)
-ldc_cm cm_drive ret_cm 1e6
+ldc_cm cm_drive ldc_c 1e6
+rdc_cm ldc_c cc_cmfb 1e15
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save outp outn xdut.hp ret_hp vprobe_hp#branch xdut.cmfb ret_cm vprobe_cm#branch
+save vdd outp outn hold_outp hold_outn cmfb cc_cmfb rst_cmfb
++ vprobe_hp#branch vprobe_cm#branch vprobe_rs#branch
 
-* Start-up: the preamplifier reset is released 300 ns after power-up, the
-* earliest the sequencer can end its first SETTLE (two periods of reset
-* synchroniser, two of read_en synchroniser, one of SETTLE). First strobe
-* two periods later at 400 ns, final value at 750 ns.
-alter vgain dc=0
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+* The preamplifier reset is released 300 ns after power-up, the earliest the
+* sequencer can end its first SETTLE (two periods of reset synchroniser, two
+* of read_en synchroniser, one of SETTLE). First strobe two periods later at
+* 400 ns, final value at 750 ns.
 * A 0.1 ns step: with 0.2 ns the run stalled at a phase edge at ff_hot_rwcs
 * (timestep too small at xref).
 tran 0.1n 760n 0 0.1n
@@ -118,31 +129,24 @@ let outcm = (v(outp)+v(outn))/2
 let cm_settle = 1000*abs(outcm[4000] - outcm[7500])
 echo "cm_settle_mv = $&cm_settle"
 
-* break both loops, phi1 state from the dc values
-alter vgain dc=100
-op
-let chold_p = @c.xdut.xchp0.c1[capacitance] + @c.xdut.xchp1.c1[capacitance]
-let chold_n = @c.xdut.xchn0.c1[capacitance] + @c.xdut.xchn1.c1[capacitance]
-let csense_p = @c.xdut.xccp0.c1[capacitance]
-let csense_n = @c.xdut.xccn0.c1[capacitance]
-alter cbench_hp = $&chold_p
-alter cbench_hn = $&chold_n
-alter cbench_cp = $&csense_p
-alter cbench_cn = $&csense_n
-alter @c.xdut.xchp0.c1[capacitance] = 1e-18
-alter @c.xdut.xchp1.c1[capacitance] = 1e-18
-alter @c.xdut.xchn0.c1[capacitance] = 1e-18
-alter @c.xdut.xchn1.c1[capacitance] = 1e-18
-alter @c.xdut.xccp0.c1[capacitance] = 1e-18
-alter @c.xdut.xccn0.c1[capacitance] = 1e-18
+* ------------------------------------------------------------------------------
+* Differential loop, phi1 state
+* ------------------------------------------------------------------------------
 
-* differential loop, antisymmetric injection, read on the p half
+alter rdc_hp = 1
+alter rdc_hn = 1
+alter rdc_cm = 1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+
+* antisymmetric injection, read on the p half
 alter vprobe_hp acmag=1
 alter vprobe_hn acmag=1
 alter vprobe_hn acphase=180
 ac dec 20 1e4 1e10
-let dm_vf = v(xdut.hp)
-let dm_vr = v(ret_hp)
+let dm_vf = v(hold_outp)
+let dm_vr = v(outp)
 set dm_plot = $curplot
 alter vprobe_hp acmag=0
 alter vprobe_hn acmag=0
@@ -150,52 +154,92 @@ alter iprobe_hp acmag=1
 alter iprobe_hn acmag=1
 alter iprobe_hn acphase=180
 ac dec 20 1e4 1e10
-let dm_if = -i(vprobe_hp)
-let tv = -{$dm_plot}.dm_vr/{$dm_plot}.dm_vf
-let ti = (1 - dm_if)/dm_if
-let t_dm = (tv*ti - 1)/(tv + ti + 2)
-let t_dm_db = db(t_dm)
-let t_dm_ph = 180/pi*cph(t_dm)
+let loop_if = -i(vprobe_hp)
+let loop_tv = -{$dm_plot}.dm_vr/{$dm_plot}.dm_vf
+let loop_ti = (1 - loop_if)/loop_if
+let loop_t = (loop_tv*loop_ti - 1)/(loop_tv + loop_ti + 2)
+let loop_db = db(loop_t)
+let loop_ph = 180/pi*cph(loop_t)
 * a loop gain under one at every frequency reads as 180 degrees
 let dm_pm = 180
-if t_dm_db[0] > 0
+if loop_db[0] > 0
   let k = 0
-  while t_dm_db[k+1] > 0
+  while loop_db[k+1] > 0
     let k = k + 1
   end
-  let w = t_dm_db[k]/(t_dm_db[k] - t_dm_db[k+1])
-  let dm_pm = 180 + t_dm_ph[k] + w*(t_dm_ph[k+1] - t_dm_ph[k])
+  let w = loop_db[k]/(loop_db[k] - loop_db[k+1])
+  let dm_pm = 180 + loop_ph[k] + w*(loop_ph[k+1] - loop_ph[k])
 end
 echo "dm_phase_margin_deg = $&dm_pm"
-
-* common-mode loop; Cs sits on its refresh switches in phi1, so only Cc closes it
 alter iprobe_hp acmag=0
 alter iprobe_hn acmag=0
+
+* ------------------------------------------------------------------------------
+* CMFB loop, phi1 state
+* ------------------------------------------------------------------------------
+
+* Cs sits on its refresh switches in phi1, so only Cc closes the loop.
 alter vprobe_cm acmag=1
 ac dec 20 1e4 1e10
-let cm_vf = v(xdut.cmfb)
-let cm_vr = v(ret_cm)
+let cm_vf = v(cmfb)
+let cm_vr = v(cc_cmfb)
 set cm_plot = $curplot
 alter vprobe_cm acmag=0
 alter iprobe_cm acmag=1
 ac dec 20 1e4 1e10
-let cm_if = -i(vprobe_cm)
-let tv = -{$cm_plot}.cm_vr/{$cm_plot}.cm_vf
-let ti = (1 - cm_if)/cm_if
-let t_cm = (tv*ti - 1)/(tv + ti + 2)
-let t_cm_db = db(t_cm)
-let t_cm_ph = 180/pi*cph(t_cm)
-* a loop gain under one at every frequency reads as 180 degrees
+let loop_if = -i(vprobe_cm)
+let loop_tv = -{$cm_plot}.cm_vr/{$cm_plot}.cm_vf
+let loop_ti = (1 - loop_if)/loop_if
+let loop_t = (loop_tv*loop_ti - 1)/(loop_tv + loop_ti + 2)
+let loop_db = db(loop_t)
+let loop_ph = 180/pi*cph(loop_t)
 let cm_pm = 180
-if t_cm_db[0] > 0
+if loop_db[0] > 0
   let k = 0
-  while t_cm_db[k+1] > 0
+  while loop_db[k+1] > 0
     let k = k + 1
   end
-  let w = t_cm_db[k]/(t_cm_db[k] - t_cm_db[k+1])
-  let cm_pm = 180 + t_cm_ph[k] + w*(t_cm_ph[k+1] - t_cm_ph[k])
+  let w = loop_db[k]/(loop_db[k] - loop_db[k+1])
+  let cm_pm = 180 + loop_ph[k] + w*(loop_ph[k+1] - loop_ph[k])
 end
 echo "cm_phase_margin_deg = $&cm_pm"
+alter iprobe_cm acmag=0
+
+* ------------------------------------------------------------------------------
+* Preset loop, rst_n low
+* ------------------------------------------------------------------------------
+
+* R4 ties the outputs onto the CMFB gates, and the reset switches hold the
+* summing nodes and the hold plates at xref, so the bench's DC paths open.
+alter rdc_hp = 1e15
+alter rdc_hn = 1e15
+alter rdc_cm = 1e15
+alter vrst_n dc = $supply
+op
+alter vprobe_rs acmag=1
+ac dec 20 1e4 1e10
+let rs_vf = v(cmfb)
+let rs_vr = v(rst_cmfb)
+set rs_plot = $curplot
+alter vprobe_rs acmag=0
+alter iprobe_rs acmag=1
+ac dec 20 1e4 1e10
+let loop_if = -i(vprobe_rs)
+let loop_tv = -{$rs_plot}.rs_vr/{$rs_plot}.rs_vf
+let loop_ti = (1 - loop_if)/loop_if
+let loop_t = (loop_tv*loop_ti - 1)/(loop_tv + loop_ti + 2)
+let loop_db = db(loop_t)
+let loop_ph = 180/pi*cph(loop_t)
+let rs_pm = 180
+if loop_db[0] > 0
+  let k = 0
+  while loop_db[k+1] > 0
+    let k = k + 1
+  end
+  let w = loop_db[k]/(loop_db[k] - loop_db[k+1])
+  let rs_pm = 180 + loop_ph[k] + w*(loop_ph[k+1] - loop_ph[k])
+end
+echo "preset_cm_phase_margin_deg = $&rs_pm"
 .endc
 
 .end

@@ -1,11 +1,10 @@
-strongarm_dev: StrongARM decision delay, resolution, supply current and offset
+strongarm_dev: StrongARM decision delay, resolution, supply current and kickback
 * ------------------------------------------------------------------------------
 * strongarm_dev.sp    StrongARM latch development testbench
 * ------------------------------------------------------------------------------
 
 .include benches/include/bench_parts.inc
 
-.param vcm=0.5 vd=0 seq_on=1
 .csparam vdd={vdd}
 
 * ------------------------------------------------------------------------------
@@ -27,13 +26,22 @@ vseq seq 0 pwl(0 20m 40n 20m 40.1n -20m 90n -20m 90.1n 10m 140n 10m 140.1n -10m
 + 390n -2m 390.1n 1m 440n 1m 440.1n -1m 490n -1m 490.1n 0.5m 540n 0.5m 540.1n -0.5m
 + 590n -0.5m 590.1n 0.2m 640n 0.2m 640.1n -0.2m)
 
-* Preamplifier outputs, 5 kOhm source and 100 fF load a side
-bsp sp 0 v = {vcm} + ({vd} + {seq_on}*v(seq))/2
-bsn sn 0 v = {vcm} - ({vd} + {seq_on}*v(seq))/2
-rsp sp inp 5k
-rsn sn inn 5k
-xcinp inp 0 cap_cmim w=8.2u l=8.2u m=1
-xcinn inn 0 cap_cmim w=8.2u l=8.2u m=1
+* Preamplifier outputs at oref, with the closed-loop output resistance and
+* the capacitors on each output as in latch_offset.sp
+bsp sp 0 v = {5*vdd/12} + v(seq)/2
+bsn sn 0 v = {5*vdd/12} - v(seq)/2
+rsp sp inp 25k
+rsn sn inn 25k
+xchp1 inp 0 cap_cmim w=4.1u l=4.1u m=1
+xchp2 inp 0 cap_cmim w=4.1u l=4.1u m=1
+xc2p  inp 0 cap_cmim w=4.1u l=4.1u m=1
+xccp  inp 0 cap_cmim w=4.1u l=4.1u m=1
+xchn1 inn 0 cap_cmim w=4.1u l=4.1u m=1
+xchn2 inn 0 cap_cmim w=4.1u l=4.1u m=1
+xc2n  inn 0 cap_cmim w=4.1u l=4.1u m=1
+xccn  inn 0 cap_cmim w=4.1u l=4.1u m=1
+cwinp inp 0 10f
+cwinn inn 0 10f
 
 * ------------------------------------------------------------------------------
 * Latch under test, started with cmp_q low
@@ -50,7 +58,7 @@ set num_threads=1
 save v(lclk) v(cmp_q) v(inp) v(inn) i(vdd)
 let half = vdd/2
 
-* ---- step sequence for delay, resolution and supply
+* ---- steps from 20 mV down to 0.2 mV, alternating in sign
 tran 20p 710n
 compose amp  values 0.020 0.020 0.010 0.010 0.005 0.005 0.002 0.002 0.001 0.001 0.0005 0.0005 0.0002 0.0002
 compose want values 1 0 1 0 1 0 1 0 1 0 1 0 1 0
@@ -64,7 +72,8 @@ while k < 14
   end
   let k = k + 1
 end
-print right
+let correct_steps = mean(right)*14
+echo "correct_steps = $&correct_steps"
 
 * smallest step at which it and every larger step resolve
 let smallest = 0.020
@@ -109,29 +118,6 @@ let kick_cm_mv = max(abs(vp_max - vp_rest), abs(vp_min - vp_rest))*1000
 let kick_dm_mv = max(abs(dm_max + 0.0002), abs(dm_min + 0.0002))*1000
 echo "kick_cm_mv = $&kick_cm_mv"
 echo "kick_dm_mv = $&kick_dm_mv"
-
-* ---- offset, bisection of a static input with one strobe a step
-destroy all
-let low = -0.015
-let high = 0.015
-let n = 0
-while n < 11
-  let mid = (low + high)/2
-  alterparam seq_on = 0
-  alterparam vd = $&mid
-  reset
-  tran 20p 20n
-  meas tran qm find v(cmp_q) at=19n
-  if qm gt half
-    let high = mid
-  else
-    let low = mid
-  end
-  destroy all
-  let n = n + 1
-end
-let offset_mv = (low + high)/2*1000
-echo "offset_mv = $&offset_mv"
 .endc
 
 .end

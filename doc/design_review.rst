@@ -79,8 +79,9 @@ estimated wire loads, since no block is drawn yet.
      - CI time: a fault on the offset row, and benches that carry the
        sequencer, take 25 to 40 minutes.
      - serious
-     - Faults aim at short rows; the offset bisection takes seven reads in
-       one ngspice session; tap cases run back to back.
+     - Faults aim at short rows; the offset bisection takes five reads
+       after an operating point in one ngspice session (see L4); tap cases
+       run back to back.
      - The run-time section of the README records the measured bench and
        CI times.
    * - R8
@@ -159,3 +160,87 @@ short form with what was done.
        the pins when the read starts, two or more periods later.
      - Bench ``taps`` changes tap_sel with the rise of read_en; the
        sequencer's own bench is not built yet (signoff/pending).
+
+3 Review of the first cut
+=========================
+
+The path as first built was read against the specification, with its leaf
+netlists, top level, sequencer, bench decks, post scripts, notes and the
+logs of a sign-off run. The cases below were found there. "Extracted" means
+the drawn preamplifier with the capacitance that ``signoff`` extracts from
+it, and the other blocks as schematics with their estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The stability bench altered the preamplifier's own capacitors by
+       instance name. An extracted netlist renumbers its devices, so every
+       loop row would fail, and the wiring capacitance would stay across the
+       break.
+     - serious
+     - Loop-break pins on the preamplifier: the output plates of the hold
+       capacitors (hold_outp, hold_outn), the CMFB plates of Cc (cc_cmfb)
+       and the CMFB side of the reset short (rst_cmfb), tied to outp, outn
+       and cmfb in krimar_core. The bench puts its Tian probes between each
+       pin and its net.
+     - Rows reset_phase_margin, cmfb_phase_margin, preset_phase_margin and
+       cm_settled on the extracted preamplifier, and
+       preamp_reset_phase_margin of ``signoff/preamp.toml``.
+   * - L2
+     - No bench recorded pass or pass_valid, so a slip in the pass logic of
+       the synthesised sequencer left every row at 1.
+     - serious
+     - Margin reads with an expected pass waveform.
+     - Row margin_read_typical (bench ``margin``, tt) and the pass bit of the
+       latency bench's margin read at every corner.
+   * - L3
+     - The clamp gate buffer (1.5 pF of clamp gates) and the preamplifier's
+       common-mode loop in reset (R4 onto the CMFB gates) had no measured
+       margin.
+     - serious
+     - Both measured through loop-break pins. The buffer missed at first
+       (53 degrees at ff_hot_rwcs); its nulling resistor went from 2.5 to
+       12 kOhm.
+     - Rows gate_buffer_phase_margin (bench ``buffer``) and
+       preset_phase_margin, every corner.
+   * - L4
+     - One offset sample took 88 s at tt, 79 % of the CPU of a sign-off
+       run, before the extracted preamplifier was added.
+     - serious
+     - R_ref from an operating point with the legs on, the read started
+       earlier and stopped after the strobe, and a bisection of five reads
+       over plus and minus 3.2 mV at the fuse node, which stops with an
+       error when it ends on a limit.
+     - Old and new bench on the same five seeds in the bench notes; run
+       times in the README.
+   * - L5
+     - Nothing said which block sets the offset, and 2.13 mV at ss_cold left
+       0.87 mV for extraction.
+     - serious
+     - Breakdown with mismatch in one block at a time (``make
+       offset-breakdown``), in the preamplifier notes.
+     - Rows offset and offset_stretch on the extracted preamplifier.
+   * - L6
+     - The strobe_lead row claimed that the latch decides on a closed loop,
+       while the latch takes up to 3.3 ns at 1 mV against a lead of 1.46 to
+       1.98 ns.
+     - minor
+     - The row now says what it measures: the strobe and its kickback come
+       while the amplify loop is closed.
+     - Rows strobe_lead and strobe_lead_mismatch; clock generator notes.
+   * - L7
+     - The bench notes, the README and R7 described an offset bench that
+       differed from the deck, and three development benches were run by
+       nothing.
+     - minor
+     - The documents describe the benches as they are. The development
+       benches are make targets (``legs-dev``, ``strongarm-dev``,
+       ``preamp-dev``).
+     - Bench notes and README.

@@ -14,6 +14,34 @@ class MeasureError(Exception):
     pass
 
 
+def numeric_rows(path, lines, width, first=1, header=False):
+    """The numbers of a text table, as a 2-D array of the given width.
+
+    Blank lines are skipped, and with header a first non-numeric line too.
+    A ragged, non-numeric or non-finite table, or one under two rows, fails.
+    """
+    rows = []
+    for number, line in enumerate(lines, first):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            if header and number == first and not rows:
+                continue
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if len(values) != width:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {width}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return table
+
+
 def read_table(path, names):
     """Columns of a wrdata file as arrays keyed by the given names.
 
@@ -23,25 +51,7 @@ def read_table(path, names):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            if number == 1 and not rows:
-                continue
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if len(values) != 2 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * len(names)}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
+    table = numeric_rows(path, path.read_text().splitlines(), 2 * len(names), header=True)
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # gen_benches.py    whole-path bench decks from read schedules
 # ------------------------------------------------------------------------------
-"""Type out the whole-path ngspice decks (read, taps, latency, supply).
+"""Type out the whole-path ngspice decks (read, taps, margin, latency, supply).
 
 Every deck starts from power-up and reset, then runs a list of reads. Each
 read has a slot of whole clock periods: the fuse and the mode pins are set
@@ -52,20 +52,31 @@ def expected(fuse, tap_sel):
     return int(FUSES[fuse] > TAP_RATIOS[tap_sel])
 
 
+def expected_pass(fuse):
+    """A margin read passes when the normal, low and high taps agree."""
+    return int(len({expected(fuse, tap_sel) for tap_sel in (0, 1, 2)}) == 1)
+
+
 def fuse_steps(slot, start):
     """(time, fuse) of each read of a slot.
 
     The first fuse is set before read_en rises. Reads held back to back start
-    every 4 periods from the edge that enters SETTLE, two edges after the one
-    that first samples read_en; later fuses are set 0.75 period into their
-    read, after the data_valid pulse of the read before has been sampled.
+    every 4 periods (12 for a margin read) from the edge that enters SETTLE,
+    two edges after the one that first samples read_en; later fuses are set
+    0.75 period into their read, after the data_valid or pass_valid pulse of
+    the read before has been sampled.
     """
     sampled = (math.floor((start + slot.phase) / PERIOD + 1e-6) + 1) * PERIOD
     first_read = sampled + 2 * PERIOD
+    length = read_periods(slot) * PERIOD
     steps = [(start - 5e-9, slot.fuses[0])]
     for index, fuse in enumerate(slot.fuses[1:], 1):
-        steps.append((first_read + 4 * PERIOD * index + 0.75 * PERIOD, fuse))
+        steps.append((first_read + length * index + 0.75 * PERIOD, fuse))
     return steps
+
+
+def read_periods(slot):
+    return 12 if slot.margin else 4
 
 
 def pwl(points, high, low="0"):
@@ -114,7 +125,8 @@ def deck(title, slots, tables):
         tap0.append((setup, slot.tap_sel & 1))
         enable.append((start + slot.phase, 1))
         enable.append((start + slot.phase + slot.enable * PERIOD, 0))
-    expect = [(0, 0)] + [(when, expected(fuse, slot.tap_sel)) for when, fuse, slot in steps]
+    expect = [(0, 0)] + [(when, expected(fuse, 0 if slot.margin else slot.tap_sel)) for when, fuse, slot in steps]
+    expect_pass = [(0, 0)] + [(when, expected_pass(fuse)) for when, fuse, _ in steps]
     lines += ["* Pins (complements)",
               f"vs_read   s_read   0 {pwl([(t, 1 - b) for t, b in enable], '{vdd}')}",
               f"vs_margin s_margin 0 {pwl([(t, 1 - b) for t, b in margin], '{vdd}')}",
@@ -122,6 +134,9 @@ def deck(title, slots, tables):
               f"vs_tap0   s_tap0   0 {pwl([(t, 1 - b) for t, b in tap0], '{vdd}')}",
               "", "* Expected data bit",
               f"vexpect expect 0 {pwl(expect, '{vdd}')}", ""]
+    if any(slot.margin for slot in slots):
+        lines += ["* Expected pass bit",
+                  f"vexpect_pass expect_pass 0 {pwl(expect_pass, '{vdd}')}", ""]
 
     # Fuses
     lines.append("* Fuses, set in .control to ratio x R_ref at this temperature")
@@ -160,9 +175,18 @@ def taps_schedule():
             for tap_sel, tap in ((0, "norm"), (1, "low"), (2, "high"))]
 
 
+def margin_schedule():
+    # Margin reads back to back, each pair of 0.9 and 1.1 in both orders;
+    # read_en falls during the seventh read so that the eighth is the last.
+    fuses = ["low_09", "low_11", "low_09", "high_09", "high_11", "high_09", "open", "intact"]
+    return [Slot(fuses, margin=True, periods=12 * len(fuses) + 4, enable=12.0 * len(fuses) - 6)]
+
+
 def latency_schedule():
+    # The margin read's fuse is above every tap, so it passes and pass leaves
+    # its reset level.
     return [Slot(["norm_11"], periods=10, enable=2.0, phase=1e-9),
-            Slot(["norm_11"], margin=True, periods=18, enable=2.0, phase=1e-9)]
+            Slot(["high_11"], margin=True, periods=18, enable=2.0, phase=1e-9)]
 
 
 def supply_schedule():
@@ -174,11 +198,15 @@ def main(argv=None):
     parser.add_argument("folder", type=Path)
     args = parser.parse_args(argv)
     reads_table = [("reads.txt", "v(data_valid) v(data) v(expect)")]
+    pass_table = ("pass.txt", "v(pass_valid) v(pass) v(expect_pass)")
     decks = {
         "read.sp": deck("read.sp    fuses at 0.9 and 1.1 on the normal tap, both orders", read_schedule(), reads_table),
         "taps.sp": deck("taps.sp    tap table: intact, open, 0.9 and 1.1 of each tap", taps_schedule(), reads_table),
+        "margin.sp": deck("margin.sp    margin reads: intact, open, 0.9 and 1.1 of the low and high taps",
+                          margin_schedule(), [("margin.txt", "v(data_valid) v(data) v(expect)"
+                                                             " v(pass_valid) v(pass) v(expect_pass)")]),
         "latency.sp": deck("latency.sp    read-enable to data, single and margin", latency_schedule(),
-                           [("latency.txt", "v(read_en) v(data_valid)")]),
+                           [("latency.txt", "v(read_en) v(data_valid)"), pass_table]),
         "supply.sp": deck("supply.sp    supply current during continuous reads", supply_schedule(),
                           [("supply.txt", "idd")]),
     }

@@ -12,7 +12,7 @@
 + tap_high fuse iread iref iclamp ibias cmp_q
 
 * Legs and ladder
-xlegs   vdd vss leg_en iread iref iclamp fuse ref_top sense_legs
+xlegs   vdd vss leg_en iread iref iclamp fuse ref_top drive drive sense_legs
 xladder vdd vss ref_top fuse tap_low tap_norm tap_high sel ref_ladder
 
 * Phases and strobe
@@ -20,8 +20,11 @@ xclock  vdd vss clk cds_en phi1 phi1_b phi1a phi1a_b phi2 phi2_b phi2a phi2a_b
 + lclk clockgen
 
 * Preamplifier and latch
+* The hold capacitors' output plates and the CMFB node's capacitor and reset
+* branches are brought out of the preamplifier and tied here, so that the
+* stability bench can break its loops on the extracted cell too.
 xpre    vdd vss ibias amp_rst_n fuse sel outp outn phi1 phi1_b phi1a phi1a_b
-+ phi2 phi2_b phi2a phi2a_b preamp
++ phi2 phi2_b phi2a phi2a_b outp outn cmfb cmfb cmfb preamp
 xlatch  vdd vss lclk outp outn cmp_q strongarm
 
 * Wire loads

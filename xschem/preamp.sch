@@ -22,6 +22,11 @@ C {ipin.sym} -380 60 0 0 {name=p13 lab=phi2}
 C {ipin.sym} -380 80 0 0 {name=p14 lab=phi2_b}
 C {ipin.sym} -380 100 0 0 {name=p15 lab=phi2a}
 C {ipin.sym} -380 120 0 0 {name=p16 lab=phi2a_b}
+C {iopin.sym} -380 140 0 0 {name=p17 lab=hold_outp}
+C {iopin.sym} -380 160 0 0 {name=p18 lab=hold_outn}
+C {iopin.sym} -380 180 0 0 {name=p19 lab=cmfb}
+C {iopin.sym} -380 200 0 0 {name=p20 lab=cc_cmfb}
+C {iopin.sym} -380 220 0 0 {name=p21 lab=rst_cmfb}
 T {bias, every device in 2u fingers at 1 uA (NMOS) or 2 uA (PMOS) a finger} 200 -180 0 0 0.25 0.25 {}
 C {sym/nmos.sym} 200 -100 0 0 {name=Mbn model=sg13_lv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=ibias}
@@ -221,13 +226,14 @@ C {lab_pin.sym} 3520 20 0 1 {name=l133 lab=outp}
 C {lab_pin.sym} 3480 50 0 0 {name=l134 lab=rst_n}
 C {lab_pin.sym} 3520 80 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 3520 50 0 1 {name=l136 lab=vdd}
-C {sym/nmos.sym} 3650 -100 0 0 {name=R4 model=sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
+C {sym/nmos.sym} 3650 -100 0 0 {name=R4 model=sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u spiceprefix=X}
 C {lab_pin.sym} 3670 -130 0 1 {name=l137 lab=outp}
 C {lab_pin.sym} 3630 -100 0 0 {name=l138 lab=rst}
-C {lab_pin.sym} 3670 -70 0 1 {name=l139 lab=cmfb}
+C {lab_pin.sym} 3670 -70 0 1 {name=l139 lab=rst_cmfb}
 C {lab_pin.sym} 3670 -100 0 1 {name=l140 lab=vss}
 T {in reset the outputs are shorted onto the CMFB gate, so the} 3440 100 0 0 0.15 0.15 {}
 T {OTA balances itself and no current reaches a reference} 3440 115 0 0 0.15 0.15 {}
+T {rst_cmfb is tied to cmfb outside, a loop break for the bench} 3440 145 0 0 0.15 0.15 {}
 T {p half} 200 820 0 0 0.25 0.25 {}
 C {sym/nmos.sym} 200 900 0 0 {name=S1p model=sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
 C {lab_pin.sym} 220 870 0 1 {name=l141 lab=inp}
@@ -285,10 +291,11 @@ C {lab_pin.sym} 650 1070 0 1 {name=l177 lab=xp}
 C {lab_pin.sym} 650 1130 0 1 {name=l178 lab=bp}
 C {sg13g2_pr/cap_cmim.sym} 750 1100 0 0 {name=Chp0 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 750 1070 0 1 {name=l179 lab=hp}
-C {lab_pin.sym} 750 1130 0 1 {name=l180 lab=outp}
+C {lab_pin.sym} 750 1130 0 1 {name=l180 lab=hold_outp}
 C {sg13g2_pr/cap_cmim.sym} 830 1100 0 0 {name=Chp1 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
 C {lab_pin.sym} 830 1070 0 1 {name=l181 lab=hp}
-C {lab_pin.sym} 830 1130 0 1 {name=l182 lab=outp}
+C {lab_pin.sym} 830 1130 0 1 {name=l182 lab=hold_outp}
+T {output plates tied to the output outside} 710 1150 0 0 0.15 0.15 {}
 C {sym/nmos.sym} 1000 1100 0 0 {name=S6p model=sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
 C {lab_pin.sym} 1020 1070 0 1 {name=l183 lab=hp}
 C {lab_pin.sym} 980 1100 0 0 {name=l184 lab=phi1a}
@@ -303,7 +310,7 @@ C {lab_pin.sym} 1170 1100 0 1 {name=l190 lab=vss}
 T {precharge sets the summing-node level} 1100 1150 0 0 0.15 0.15 {}
 T {switched-capacitor CMFB, Cs = 2 Cc so a refresh removes 2/3 of the error} 160 1230 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1300 0 0 {name=Ccp0 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1270 0 1 {name=l191 lab=cmfb}
+C {lab_pin.sym} 200 1270 0 1 {name=l191 lab=cc_cmfb}
 C {lab_pin.sym} 200 1330 0 1 {name=l192 lab=cp}
 C {sym/nmos.sym} -100 1300 0 0 {name=R6np model=sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
 C {lab_pin.sym} -80 1270 0 1 {name=l193 lab=outp}
@@ -359,245 +366,214 @@ C {lab_pin.sym} 1230 1300 0 0 {name=l230 lab=rst}
 C {lab_pin.sym} 1270 1330 0 1 {name=l231 lab=hp}
 C {lab_pin.sym} 1270 1300 0 1 {name=l232 lab=vss}
 T {reset presets the hold island} 1060 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 900 0 0 {name=Cpxp model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1500 870 0 1 {name=l233 lab=xp}
-C {lab_pin.sym} 1500 930 0 1 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1580 900 0 0 {name=Cpap model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1580 870 0 1 {name=l235 lab=ap}
-C {lab_pin.sym} 1580 930 0 1 {name=l236 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1100 0 0 {name=Cpop model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1500 1070 0 1 {name=l237 lab=outp}
-C {lab_pin.sym} 1500 1130 0 1 {name=l238 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1580 1100 0 0 {name=Cphp model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1580 1070 0 1 {name=l239 lab=hp}
-C {lab_pin.sym} 1580 1130 0 1 {name=l240 lab=vss}
-T {wire estimates} 1460 950 0 0 0.15 0.15 {}
 T {n half} 200 1520 0 0 0.25 0.25 {}
 C {sym/nmos.sym} 200 1600 0 0 {name=S1n model=sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
-C {lab_pin.sym} 220 1570 0 1 {name=l241 lab=inn}
-C {lab_pin.sym} 180 1600 0 0 {name=l242 lab=phi1}
-C {lab_pin.sym} 220 1630 0 1 {name=l243 lab=an}
-C {lab_pin.sym} 220 1600 0 1 {name=l244 lab=vss}
+C {lab_pin.sym} 220 1570 0 1 {name=l233 lab=inn}
+C {lab_pin.sym} 180 1600 0 0 {name=l234 lab=phi1}
+C {lab_pin.sym} 220 1630 0 1 {name=l235 lab=an}
+C {lab_pin.sym} 220 1600 0 1 {name=l236 lab=vss}
 C {sym/nmos.sym} 350 1600 0 0 {name=S2n model=sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
-C {lab_pin.sym} 370 1570 0 1 {name=l245 lab=inp}
-C {lab_pin.sym} 330 1600 0 0 {name=l246 lab=phi2}
-C {lab_pin.sym} 370 1630 0 1 {name=l247 lab=an}
-C {lab_pin.sym} 370 1600 0 1 {name=l248 lab=vss}
+C {lab_pin.sym} 370 1570 0 1 {name=l237 lab=inp}
+C {lab_pin.sym} 330 1600 0 0 {name=l238 lab=phi2}
+C {lab_pin.sym} 370 1630 0 1 {name=l239 lab=an}
+C {lab_pin.sym} 370 1600 0 1 {name=l240 lab=vss}
 T {input switches open after the summing-node switches} 160 1650 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 500 1600 0 0 {name=C1n0 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 500 1570 0 1 {name=l249 lab=xn}
-C {lab_pin.sym} 500 1630 0 1 {name=l250 lab=an}
+C {lab_pin.sym} 500 1570 0 1 {name=l241 lab=xn}
+C {lab_pin.sym} 500 1630 0 1 {name=l242 lab=an}
 C {sg13g2_pr/cap_cmim.sym} 580 1600 0 0 {name=C1n1 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 580 1570 0 1 {name=l251 lab=xn}
-C {lab_pin.sym} 580 1630 0 1 {name=l252 lab=an}
+C {lab_pin.sym} 580 1570 0 1 {name=l243 lab=xn}
+C {lab_pin.sym} 580 1630 0 1 {name=l244 lab=an}
 C {sg13g2_pr/cap_cmim.sym} 660 1600 0 0 {name=C1n2 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 660 1570 0 1 {name=l253 lab=xn}
-C {lab_pin.sym} 660 1630 0 1 {name=l254 lab=an}
+C {lab_pin.sym} 660 1570 0 1 {name=l245 lab=xn}
+C {lab_pin.sym} 660 1630 0 1 {name=l246 lab=an}
 C {sg13g2_pr/cap_cmim.sym} 740 1600 0 0 {name=C1n3 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 740 1570 0 1 {name=l255 lab=xn}
-C {lab_pin.sym} 740 1630 0 1 {name=l256 lab=an}
+C {lab_pin.sym} 740 1570 0 1 {name=l247 lab=xn}
+C {lab_pin.sym} 740 1630 0 1 {name=l248 lab=an}
 C {sg13g2_pr/cap_cmim.sym} 820 1600 0 0 {name=C1n4 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 820 1570 0 1 {name=l257 lab=xn}
-C {lab_pin.sym} 820 1630 0 1 {name=l258 lab=an}
+C {lab_pin.sym} 820 1570 0 1 {name=l249 lab=xn}
+C {lab_pin.sym} 820 1630 0 1 {name=l250 lab=an}
 C {sg13g2_pr/cap_cmim.sym} 900 1600 0 0 {name=C1n5 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1570 0 1 {name=l259 lab=xn}
-C {lab_pin.sym} 900 1630 0 1 {name=l260 lab=an}
+C {lab_pin.sym} 900 1570 0 1 {name=l251 lab=xn}
+C {lab_pin.sym} 900 1630 0 1 {name=l252 lab=an}
 C {sg13g2_pr/cap_cmim.sym} 980 1600 0 0 {name=C1n6 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 980 1570 0 1 {name=l261 lab=xn}
-C {lab_pin.sym} 980 1630 0 1 {name=l262 lab=an}
+C {lab_pin.sym} 980 1570 0 1 {name=l253 lab=xn}
+C {lab_pin.sym} 980 1630 0 1 {name=l254 lab=an}
 C {sg13g2_pr/cap_cmim.sym} 1060 1600 0 0 {name=C1n7 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 1570 0 1 {name=l263 lab=xn}
-C {lab_pin.sym} 1060 1630 0 1 {name=l264 lab=an}
+C {lab_pin.sym} 1060 1570 0 1 {name=l255 lab=xn}
+C {lab_pin.sym} 1060 1630 0 1 {name=l256 lab=an}
 C {sym/nmos.sym} 200 1800 0 0 {name=S3n model=sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
-C {lab_pin.sym} 220 1770 0 1 {name=l265 lab=oref}
-C {lab_pin.sym} 180 1800 0 0 {name=l266 lab=phi1}
-C {lab_pin.sym} 220 1830 0 1 {name=l267 lab=bn}
-C {lab_pin.sym} 220 1800 0 1 {name=l268 lab=vss}
+C {lab_pin.sym} 220 1770 0 1 {name=l257 lab=oref}
+C {lab_pin.sym} 180 1800 0 0 {name=l258 lab=phi1}
+C {lab_pin.sym} 220 1830 0 1 {name=l259 lab=bn}
+C {lab_pin.sym} 220 1800 0 1 {name=l260 lab=vss}
 C {sym/nmos.sym} 350 1800 0 0 {name=S4n model=sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
-C {lab_pin.sym} 370 1770 0 1 {name=l269 lab=outn}
-C {lab_pin.sym} 330 1800 0 0 {name=l270 lab=phi2}
-C {lab_pin.sym} 370 1830 0 1 {name=l271 lab=bn}
-C {lab_pin.sym} 370 1800 0 1 {name=l272 lab=vss}
+C {lab_pin.sym} 370 1770 0 1 {name=l261 lab=outn}
+C {lab_pin.sym} 330 1800 0 0 {name=l262 lab=phi2}
+C {lab_pin.sym} 370 1830 0 1 {name=l263 lab=bn}
+C {lab_pin.sym} 370 1800 0 1 {name=l264 lab=vss}
 C {sym/pmos.sym} 500 1800 0 0 {name=S5n model=sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
-C {lab_pin.sym} 520 1770 0 1 {name=l273 lab=outn}
-C {lab_pin.sym} 480 1800 0 0 {name=l274 lab=phi2_b}
-C {lab_pin.sym} 520 1830 0 1 {name=l275 lab=bn}
-C {lab_pin.sym} 520 1800 0 1 {name=l276 lab=vdd}
+C {lab_pin.sym} 520 1770 0 1 {name=l265 lab=outn}
+C {lab_pin.sym} 480 1800 0 0 {name=l266 lab=phi2_b}
+C {lab_pin.sym} 520 1830 0 1 {name=l267 lab=bn}
+C {lab_pin.sym} 520 1800 0 1 {name=l268 lab=vdd}
 T {full-swing feedback switch} 310 1850 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 650 1800 0 0 {name=C2n model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 650 1770 0 1 {name=l277 lab=xn}
-C {lab_pin.sym} 650 1830 0 1 {name=l278 lab=bn}
+C {lab_pin.sym} 650 1770 0 1 {name=l269 lab=xn}
+C {lab_pin.sym} 650 1830 0 1 {name=l270 lab=bn}
 C {sg13g2_pr/cap_cmim.sym} 750 1800 0 0 {name=Chn0 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 750 1770 0 1 {name=l279 lab=hn}
-C {lab_pin.sym} 750 1830 0 1 {name=l280 lab=outn}
+C {lab_pin.sym} 750 1770 0 1 {name=l271 lab=hn}
+C {lab_pin.sym} 750 1830 0 1 {name=l272 lab=hold_outn}
 C {sg13g2_pr/cap_cmim.sym} 830 1800 0 0 {name=Chn1 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 830 1770 0 1 {name=l281 lab=hn}
-C {lab_pin.sym} 830 1830 0 1 {name=l282 lab=outn}
+C {lab_pin.sym} 830 1770 0 1 {name=l273 lab=hn}
+C {lab_pin.sym} 830 1830 0 1 {name=l274 lab=hold_outn}
+T {output plates tied to the output outside} 710 1850 0 0 0.15 0.15 {}
 C {sym/nmos.sym} 1000 1800 0 0 {name=S6n model=sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
-C {lab_pin.sym} 1020 1770 0 1 {name=l283 lab=hn}
-C {lab_pin.sym} 980 1800 0 0 {name=l284 lab=phi1a}
-C {lab_pin.sym} 1020 1830 0 1 {name=l285 lab=xn}
-C {lab_pin.sym} 1020 1800 0 1 {name=l286 lab=vss}
+C {lab_pin.sym} 1020 1770 0 1 {name=l275 lab=hn}
+C {lab_pin.sym} 980 1800 0 0 {name=l276 lab=phi1a}
+C {lab_pin.sym} 1020 1830 0 1 {name=l277 lab=xn}
+C {lab_pin.sym} 1020 1800 0 1 {name=l278 lab=vss}
 T {1u for a pole above 1 GHz} 940 1850 0 0 0.15 0.15 {}
 C {sym/nmos.sym} 1150 1800 0 0 {name=S7n model=sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
-C {lab_pin.sym} 1170 1770 0 1 {name=l287 lab=xref}
-C {lab_pin.sym} 1130 1800 0 0 {name=l288 lab=phi2a}
-C {lab_pin.sym} 1170 1830 0 1 {name=l289 lab=hn}
-C {lab_pin.sym} 1170 1800 0 1 {name=l290 lab=vss}
+C {lab_pin.sym} 1170 1770 0 1 {name=l279 lab=xref}
+C {lab_pin.sym} 1130 1800 0 0 {name=l280 lab=phi2a}
+C {lab_pin.sym} 1170 1830 0 1 {name=l281 lab=hn}
+C {lab_pin.sym} 1170 1800 0 1 {name=l282 lab=vss}
 T {precharge sets the summing-node level} 1100 1850 0 0 0.15 0.15 {}
 T {switched-capacitor CMFB, Cs = 2 Cc so a refresh removes 2/3 of the error} 160 1930 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 200 2000 0 0 {name=Ccn0 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1970 0 1 {name=l291 lab=cmfb}
-C {lab_pin.sym} 200 2030 0 1 {name=l292 lab=cn}
+C {lab_pin.sym} 200 1970 0 1 {name=l283 lab=cc_cmfb}
+C {lab_pin.sym} 200 2030 0 1 {name=l284 lab=cn}
 C {sym/nmos.sym} -100 2000 0 0 {name=R6nn model=sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
-C {lab_pin.sym} -80 1970 0 1 {name=l293 lab=outn}
-C {lab_pin.sym} -120 2000 0 0 {name=l294 lab=rst_d_n}
-C {lab_pin.sym} -80 2030 0 1 {name=l295 lab=cn}
-C {lab_pin.sym} -80 2000 0 1 {name=l296 lab=vss}
+C {lab_pin.sym} -80 1970 0 1 {name=l285 lab=outn}
+C {lab_pin.sym} -120 2000 0 0 {name=l286 lab=rst_d_n}
+C {lab_pin.sym} -80 2030 0 1 {name=l287 lab=cn}
+C {lab_pin.sym} -80 2000 0 1 {name=l288 lab=vss}
 C {sym/pmos.sym} -100 2150 0 0 {name=R6pn model=sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
-C {lab_pin.sym} -80 2120 0 1 {name=l297 lab=outn}
-C {lab_pin.sym} -120 2150 0 0 {name=l298 lab=rst}
-C {lab_pin.sym} -80 2180 0 1 {name=l299 lab=cn}
-C {lab_pin.sym} -80 2150 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} -80 2120 0 1 {name=l289 lab=outn}
+C {lab_pin.sym} -120 2150 0 0 {name=l290 lab=rst}
+C {lab_pin.sym} -80 2180 0 1 {name=l291 lab=cn}
+C {lab_pin.sym} -80 2150 0 1 {name=l292 lab=vdd}
 C {sym/nmos.sym} 50 2000 0 0 {name=R2n model=sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
-C {lab_pin.sym} 70 1970 0 1 {name=l301 lab=oref}
-C {lab_pin.sym} 30 2000 0 0 {name=l302 lab=rst}
-C {lab_pin.sym} 70 2030 0 1 {name=l303 lab=cn}
-C {lab_pin.sym} 70 2000 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 70 1970 0 1 {name=l293 lab=oref}
+C {lab_pin.sym} 30 2000 0 0 {name=l294 lab=rst}
+C {lab_pin.sym} 70 2030 0 1 {name=l295 lab=cn}
+C {lab_pin.sym} 70 2000 0 1 {name=l296 lab=vss}
 T {Cc leaves the output in reset and} -140 2200 0 0 0.15 0.15 {}
 T {is preset to oref - cmfb} -140 2215 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 300 2000 0 0 {name=Csn0 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 1970 0 1 {name=l305 lab=sn_b}
-C {lab_pin.sym} 300 2030 0 1 {name=l306 lab=sn_t}
+C {lab_pin.sym} 300 1970 0 1 {name=l297 lab=sn_b}
+C {lab_pin.sym} 300 2030 0 1 {name=l298 lab=sn_t}
 C {sg13g2_pr/cap_cmim.sym} 380 2000 0 0 {name=Csn1 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 380 1970 0 1 {name=l307 lab=sn_b}
-C {lab_pin.sym} 380 2030 0 1 {name=l308 lab=sn_t}
+C {lab_pin.sym} 380 1970 0 1 {name=l299 lab=sn_b}
+C {lab_pin.sym} 380 2030 0 1 {name=l300 lab=sn_t}
 C {sym/nmos.sym} 500 2000 0 0 {name=S8n model=sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
-C {lab_pin.sym} 520 1970 0 1 {name=l309 lab=oref}
-C {lab_pin.sym} 480 2000 0 0 {name=l310 lab=phi1}
-C {lab_pin.sym} 520 2030 0 1 {name=l311 lab=sn_t}
-C {lab_pin.sym} 520 2000 0 1 {name=l312 lab=vss}
+C {lab_pin.sym} 520 1970 0 1 {name=l301 lab=oref}
+C {lab_pin.sym} 480 2000 0 0 {name=l302 lab=phi1}
+C {lab_pin.sym} 520 2030 0 1 {name=l303 lab=sn_t}
+C {lab_pin.sym} 520 2000 0 1 {name=l304 lab=vss}
 C {sym/nmos.sym} 650 2000 0 0 {name=S9n model=sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
-C {lab_pin.sym} 670 1970 0 1 {name=l313 lab=vbias}
-C {lab_pin.sym} 630 2000 0 0 {name=l314 lab=phi1}
-C {lab_pin.sym} 670 2030 0 1 {name=l315 lab=sn_b}
-C {lab_pin.sym} 670 2000 0 1 {name=l316 lab=vss}
+C {lab_pin.sym} 670 1970 0 1 {name=l305 lab=vbias}
+C {lab_pin.sym} 630 2000 0 0 {name=l306 lab=phi1}
+C {lab_pin.sym} 670 2030 0 1 {name=l307 lab=sn_b}
+C {lab_pin.sym} 670 2000 0 1 {name=l308 lab=vss}
 C {sym/nmos.sym} 800 2000 0 0 {name=S10n model=sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
-C {lab_pin.sym} 820 1970 0 1 {name=l317 lab=cn}
-C {lab_pin.sym} 780 2000 0 0 {name=l318 lab=phi2}
-C {lab_pin.sym} 820 2030 0 1 {name=l319 lab=sn_t}
-C {lab_pin.sym} 820 2000 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 820 1970 0 1 {name=l309 lab=cn}
+C {lab_pin.sym} 780 2000 0 0 {name=l310 lab=phi2}
+C {lab_pin.sym} 820 2030 0 1 {name=l311 lab=sn_t}
+C {lab_pin.sym} 820 2000 0 1 {name=l312 lab=vss}
 C {sym/nmos.sym} 950 2000 0 0 {name=S11n model=sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
-C {lab_pin.sym} 970 1970 0 1 {name=l321 lab=cmfb}
-C {lab_pin.sym} 930 2000 0 0 {name=l322 lab=phi2}
-C {lab_pin.sym} 970 2030 0 1 {name=l323 lab=sn_b}
-C {lab_pin.sym} 970 2000 0 1 {name=l324 lab=vss}
+C {lab_pin.sym} 970 1970 0 1 {name=l313 lab=cmfb}
+C {lab_pin.sym} 930 2000 0 0 {name=l314 lab=phi2}
+C {lab_pin.sym} 970 2030 0 1 {name=l315 lab=sn_b}
+C {lab_pin.sym} 970 2000 0 1 {name=l316 lab=vss}
 C {sym/nmos.sym} 1100 2000 0 0 {name=R1n model=sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
-C {lab_pin.sym} 1120 1970 0 1 {name=l325 lab=xref}
-C {lab_pin.sym} 1080 2000 0 0 {name=l326 lab=rst}
-C {lab_pin.sym} 1120 2030 0 1 {name=l327 lab=xn}
-C {lab_pin.sym} 1120 2000 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 1120 1970 0 1 {name=l317 lab=xref}
+C {lab_pin.sym} 1080 2000 0 0 {name=l318 lab=rst}
+C {lab_pin.sym} 1120 2030 0 1 {name=l319 lab=xn}
+C {lab_pin.sym} 1120 2000 0 1 {name=l320 lab=vss}
 C {sym/nmos.sym} 1250 2000 0 0 {name=R3n model=sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
-C {lab_pin.sym} 1270 1970 0 1 {name=l329 lab=xref}
-C {lab_pin.sym} 1230 2000 0 0 {name=l330 lab=rst}
-C {lab_pin.sym} 1270 2030 0 1 {name=l331 lab=hn}
-C {lab_pin.sym} 1270 2000 0 1 {name=l332 lab=vss}
+C {lab_pin.sym} 1270 1970 0 1 {name=l321 lab=xref}
+C {lab_pin.sym} 1230 2000 0 0 {name=l322 lab=rst}
+C {lab_pin.sym} 1270 2030 0 1 {name=l323 lab=hn}
+C {lab_pin.sym} 1270 2000 0 1 {name=l324 lab=vss}
 T {reset presets the hold island} 1060 2050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 1600 0 0 {name=Cpxn model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1500 1570 0 1 {name=l333 lab=xn}
-C {lab_pin.sym} 1500 1630 0 1 {name=l334 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1580 1600 0 0 {name=Cpan model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1580 1570 0 1 {name=l335 lab=an}
-C {lab_pin.sym} 1580 1630 0 1 {name=l336 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1800 0 0 {name=Cpon model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1500 1770 0 1 {name=l337 lab=outn}
-C {lab_pin.sym} 1500 1830 0 1 {name=l338 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1580 1800 0 0 {name=Cphn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1580 1770 0 1 {name=l339 lab=hn}
-C {lab_pin.sym} 1580 1830 0 1 {name=l340 lab=vss}
-T {wire estimates} 1460 1650 0 0 0.15 0.15 {}
-T {dummy ring of the C1 and C2 array, both plates on vss} 160 2220 0 0 0.25 0.25 {}
+T {dummies of the C1, C2 and hold array, both plates on vss} 160 2220 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 200 2300 0 0 {name=Cd0 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 2270 0 1 {name=l341 lab=vss}
-C {lab_pin.sym} 200 2330 0 1 {name=l342 lab=vss}
+C {lab_pin.sym} 200 2270 0 1 {name=l325 lab=vss}
+C {lab_pin.sym} 200 2330 0 1 {name=l326 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 280 2300 0 0 {name=Cd1 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 280 2270 0 1 {name=l343 lab=vss}
-C {lab_pin.sym} 280 2330 0 1 {name=l344 lab=vss}
+C {lab_pin.sym} 280 2270 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 280 2330 0 1 {name=l328 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 360 2300 0 0 {name=Cd2 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 360 2270 0 1 {name=l345 lab=vss}
-C {lab_pin.sym} 360 2330 0 1 {name=l346 lab=vss}
+C {lab_pin.sym} 360 2270 0 1 {name=l329 lab=vss}
+C {lab_pin.sym} 360 2330 0 1 {name=l330 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 440 2300 0 0 {name=Cd3 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 440 2270 0 1 {name=l347 lab=vss}
-C {lab_pin.sym} 440 2330 0 1 {name=l348 lab=vss}
+C {lab_pin.sym} 440 2270 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 440 2330 0 1 {name=l332 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 520 2300 0 0 {name=Cd4 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 2270 0 1 {name=l349 lab=vss}
-C {lab_pin.sym} 520 2330 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} 520 2270 0 1 {name=l333 lab=vss}
+C {lab_pin.sym} 520 2330 0 1 {name=l334 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 2300 0 0 {name=Cd5 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 2270 0 1 {name=l351 lab=vss}
-C {lab_pin.sym} 600 2330 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 600 2270 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 600 2330 0 1 {name=l336 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 680 2300 0 0 {name=Cd6 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 680 2270 0 1 {name=l353 lab=vss}
-C {lab_pin.sym} 680 2330 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} 680 2270 0 1 {name=l337 lab=vss}
+C {lab_pin.sym} 680 2330 0 1 {name=l338 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 760 2300 0 0 {name=Cd7 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 760 2270 0 1 {name=l355 lab=vss}
-C {lab_pin.sym} 760 2330 0 1 {name=l356 lab=vss}
+C {lab_pin.sym} 760 2270 0 1 {name=l339 lab=vss}
+C {lab_pin.sym} 760 2330 0 1 {name=l340 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 840 2300 0 0 {name=Cd8 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 2270 0 1 {name=l357 lab=vss}
-C {lab_pin.sym} 840 2330 0 1 {name=l358 lab=vss}
+C {lab_pin.sym} 840 2270 0 1 {name=l341 lab=vss}
+C {lab_pin.sym} 840 2330 0 1 {name=l342 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 920 2300 0 0 {name=Cd9 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 920 2270 0 1 {name=l359 lab=vss}
-C {lab_pin.sym} 920 2330 0 1 {name=l360 lab=vss}
+C {lab_pin.sym} 920 2270 0 1 {name=l343 lab=vss}
+C {lab_pin.sym} 920 2330 0 1 {name=l344 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 2300 0 0 {name=Cd10 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 2270 0 1 {name=l361 lab=vss}
-C {lab_pin.sym} 1000 2330 0 1 {name=l362 lab=vss}
+C {lab_pin.sym} 1000 2270 0 1 {name=l345 lab=vss}
+C {lab_pin.sym} 1000 2330 0 1 {name=l346 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 200 2400 0 0 {name=Cd11 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 200 2370 0 1 {name=l363 lab=vss}
-C {lab_pin.sym} 200 2430 0 1 {name=l364 lab=vss}
+C {lab_pin.sym} 200 2370 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 200 2430 0 1 {name=l348 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 280 2400 0 0 {name=Cd12 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 280 2370 0 1 {name=l365 lab=vss}
-C {lab_pin.sym} 280 2430 0 1 {name=l366 lab=vss}
+C {lab_pin.sym} 280 2370 0 1 {name=l349 lab=vss}
+C {lab_pin.sym} 280 2430 0 1 {name=l350 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 360 2400 0 0 {name=Cd13 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 360 2370 0 1 {name=l367 lab=vss}
-C {lab_pin.sym} 360 2430 0 1 {name=l368 lab=vss}
+C {lab_pin.sym} 360 2370 0 1 {name=l351 lab=vss}
+C {lab_pin.sym} 360 2430 0 1 {name=l352 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 440 2400 0 0 {name=Cd14 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 440 2370 0 1 {name=l369 lab=vss}
-C {lab_pin.sym} 440 2430 0 1 {name=l370 lab=vss}
+C {lab_pin.sym} 440 2370 0 1 {name=l353 lab=vss}
+C {lab_pin.sym} 440 2430 0 1 {name=l354 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 520 2400 0 0 {name=Cd15 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 2370 0 1 {name=l371 lab=vss}
-C {lab_pin.sym} 520 2430 0 1 {name=l372 lab=vss}
+C {lab_pin.sym} 520 2370 0 1 {name=l355 lab=vss}
+C {lab_pin.sym} 520 2430 0 1 {name=l356 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 2400 0 0 {name=Cd16 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 2370 0 1 {name=l373 lab=vss}
-C {lab_pin.sym} 600 2430 0 1 {name=l374 lab=vss}
+C {lab_pin.sym} 600 2370 0 1 {name=l357 lab=vss}
+C {lab_pin.sym} 600 2430 0 1 {name=l358 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 680 2400 0 0 {name=Cd17 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 680 2370 0 1 {name=l375 lab=vss}
-C {lab_pin.sym} 680 2430 0 1 {name=l376 lab=vss}
+C {lab_pin.sym} 680 2370 0 1 {name=l359 lab=vss}
+C {lab_pin.sym} 680 2430 0 1 {name=l360 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 760 2400 0 0 {name=Cd18 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 760 2370 0 1 {name=l377 lab=vss}
-C {lab_pin.sym} 760 2430 0 1 {name=l378 lab=vss}
+C {lab_pin.sym} 760 2370 0 1 {name=l361 lab=vss}
+C {lab_pin.sym} 760 2430 0 1 {name=l362 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 840 2400 0 0 {name=Cd19 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 840 2370 0 1 {name=l379 lab=vss}
-C {lab_pin.sym} 840 2430 0 1 {name=l380 lab=vss}
+C {lab_pin.sym} 840 2370 0 1 {name=l363 lab=vss}
+C {lab_pin.sym} 840 2430 0 1 {name=l364 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 920 2400 0 0 {name=Cd20 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 920 2370 0 1 {name=l381 lab=vss}
-C {lab_pin.sym} 920 2430 0 1 {name=l382 lab=vss}
+C {lab_pin.sym} 920 2370 0 1 {name=l365 lab=vss}
+C {lab_pin.sym} 920 2430 0 1 {name=l366 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 2400 0 0 {name=Cd21 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 2370 0 1 {name=l383 lab=vss}
-C {lab_pin.sym} 1000 2430 0 1 {name=l384 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 -100 0 0 {name=Cpt model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3600 -130 0 1 {name=l385 lab=tail}
-C {lab_pin.sym} 3600 -70 0 1 {name=l386 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3700 -100 0 0 {name=Cpc model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3700 -130 0 1 {name=l387 lab=cmfb}
-C {lab_pin.sym} 3700 -70 0 1 {name=l388 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3800 -100 0 0 {name=Cpr model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3800 -130 0 1 {name=l389 lab=oref}
-C {lab_pin.sym} 3800 -70 0 1 {name=l390 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 100 0 0 {name=Cps model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3600 70 0 1 {name=l391 lab=sp}
-C {lab_pin.sym} 3600 130 0 1 {name=l392 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3700 100 0 0 {name=Cpn model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3700 70 0 1 {name=l393 lab=sn}
-C {lab_pin.sym} 3700 130 0 1 {name=l394 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3800 100 0 0 {name=Cpq model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3800 70 0 1 {name=l395 lab=xref}
-C {lab_pin.sym} 3800 130 0 1 {name=l396 lab=vss}
+C {lab_pin.sym} 1000 2370 0 1 {name=l367 lab=vss}
+C {lab_pin.sym} 1000 2430 0 1 {name=l368 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 2500 0 0 {name=Cd22 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 2470 0 1 {name=l369 lab=vss}
+C {lab_pin.sym} 200 2530 0 1 {name=l370 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 280 2500 0 0 {name=Cd23 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
+C {lab_pin.sym} 280 2470 0 1 {name=l371 lab=vss}
+C {lab_pin.sym} 280 2530 0 1 {name=l372 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 360 2500 0 0 {name=Cd24 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
+C {lab_pin.sym} 360 2470 0 1 {name=l373 lab=vss}
+C {lab_pin.sym} 360 2530 0 1 {name=l374 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 440 2500 0 0 {name=Cd25 model=cap_cmim w=4.03u l=4.03u m=1 spiceprefix=X}
+C {lab_pin.sym} 440 2470 0 1 {name=l375 lab=vss}
+C {lab_pin.sym} 440 2530 0 1 {name=l376 lab=vss}

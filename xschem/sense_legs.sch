@@ -14,6 +14,8 @@ C {iopin.sym} 60 60 0 0 {name=p5 lab=iref}
 C {iopin.sym} 60 80 0 0 {name=p6 lab=iclamp}
 C {iopin.sym} 60 100 0 0 {name=p7 lab=fuse}
 C {iopin.sym} 60 120 0 0 {name=p8 lab=ref_top}
+C {opin.sym} 60 140 0 0 {name=p9 lab=drive}
+C {ipin.sym} 60 160 0 0 {name=p10 lab=sense}
 T {clamps and replica, matched} 300 -20 0 0 0.3 0.3 {}
 T {W/L 80/1, inversion coefficient 0.2 at 20 uA, ff 125 C} 300 0 0 0 0.2 0.2 {}
 C {sym/nmos.sym} 400 120 0 0 {name=MFUSE model=sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u spiceprefix=X}
@@ -47,9 +49,10 @@ C {lab_pin.sym} 420 550 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 420 520 0 1 {name=l20 lab=vss}
 C {sym/nmos.sym} 600 520 0 0 {name=MMINUS model=sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u spiceprefix=X}
 C {lab_pin.sym} 620 490 0 1 {name=l21 lab=mirror}
-C {lab_pin.sym} 580 520 0 0 {name=l22 lab=drive}
+C {lab_pin.sym} 580 520 0 0 {name=l22 lab=sense}
 C {lab_pin.sym} 620 550 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 620 520 0 1 {name=l24 lab=vss}
+T {Feedback input sense is tied to drive one level up, so a bench can break the loop.} 300 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 640 0 0 {name=RTAIL w=1u l=131.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 610 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 500 670 0 1 {name=l26 lab=vss}
@@ -74,11 +77,11 @@ C {lab_pin.sym} 920 480 0 1 {name=l38 lab=vdd}
 C {sg13g2_pr/rppd.sym} 920 620 0 0 {name=RLOAD w=1u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 590 0 1 {name=l39 lab=drive}
 C {lab_pin.sym} 920 650 0 1 {name=l40 lab=vss}
-T {Miller 0.38 pF and nulling resistor} 1080 380 0 0 0.2 0.2 {}
+T {Miller 0.38 pF, 12 k nulling resistor: its zero takes the gate line pole} 1080 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 480 0 0 {name=CMILLER model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 450 0 1 {name=l41 lab=first}
 C {lab_pin.sym} 1100 510 0 1 {name=l42 lab=zero}
-C {sg13g2_pr/rppd.sym} 1100 600 0 0 {name=RZERO w=1u l=9.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 600 0 0 {name=RZERO w=1u l=47u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 570 0 1 {name=l43 lab=zero}
 C {lab_pin.sym} 1100 630 0 1 {name=l44 lab=drive}
 T {leg enable} 300 760 0 0 0.3 0.3 {}

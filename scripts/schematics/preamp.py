@@ -8,7 +8,9 @@ from .sheet import Sheet
 PORTS = [('iopin', 'vdd'), ('iopin', 'vss'), ('iopin', 'ibias'), ('ipin', 'rst_n'),
          ('ipin', 'inp'), ('ipin', 'inn'), ('opin', 'outp'), ('opin', 'outn'),
          ('ipin', 'phi1'), ('ipin', 'phi1_b'), ('ipin', 'phi1a'), ('ipin', 'phi1a_b'),
-         ('ipin', 'phi2'), ('ipin', 'phi2_b'), ('ipin', 'phi2a'), ('ipin', 'phi2a_b')]
+         ('ipin', 'phi2'), ('ipin', 'phi2_b'), ('ipin', 'phi2a'), ('ipin', 'phi2a_b'),
+         ('iopin', 'hold_outp'), ('iopin', 'hold_outn'), ('iopin', 'cmfb'), ('iopin', 'cc_cmfb'),
+         ('iopin', 'rst_cmfb')]
 PAIR_L, CASCODE_L, LOAD_L = 0.5, 0.5, 1
 UNIT_CAP = dict(w=4.03, l=4.03)
 UNIT_RESISTOR = dict(w=0.5, l=96)
@@ -16,10 +18,6 @@ UNIT_RESISTOR = dict(w=0.5, l=96)
 
 def cap(sheet, name, x, y, top, bottom):
     sheet.device('cap_cmim', name, x, y, '%s %s' % (top, bottom), **UNIT_CAP)
-
-
-def wire(sheet, name, x, y, net, c):
-    sheet.device('cap_cpara', name, x, y, net + ' vss', c=c)
 
 
 def chain(sheet, prefix, x, y, nets):
@@ -88,14 +86,16 @@ def ota(sheet, x, y):
     sheet.note(x + 960, y - 65, 'diode opens before Cc returns to the output')
     sheet.device('nmos', 'R5n', x + 1300, y, 'outp rst outn vss', w=1, l=0.13)
     sheet.device('pmos', 'R5p', x + 1300, y + 150, 'outp rst_n outn vdd', w=1, l=0.13)
-    sheet.device('nmos', 'R4', x + 1450, y, 'outp rst cmfb vss', w=1, l=0.13)
+    sheet.device('nmos', 'R4', x + 1450, y, 'outp rst rst_cmfb vss', w=2, l=0.13)
     sheet.note(x + 1240, y + 200, 'in reset the outputs are shorted onto the CMFB gate, so the')
     sheet.note(x + 1240, y + 215, 'OTA balances itself and no current reaches a reference')
+    sheet.note(x + 1240, y + 245, 'rst_cmfb is tied to cmfb outside, a loop break for the bench')
 
 
 def half(sheet, side, first, second, output, x, y):
     """One half circuit with its switched-capacitor CMFB."""
     summing, hold, sampled, feedback = 'x' + side, 'h' + side, 'a' + side, 'b' + side
+    hold_output = 'hold_out' + side
     top, bottom, cmfb = 's%s_t' % side, 's%s_b' % side, 'c' + side
     sheet.heading(x, y - 80, '%s half' % side)
     sheet.device('nmos', 'S1' + side, x, y, f'{first} phi1 {sampled} vss', w=1, l=0.13)
@@ -108,15 +108,16 @@ def half(sheet, side, first, second, output, x, y):
     sheet.device('pmos', 'S5' + side, x + 300, y + 200, f'{output} phi2_b {feedback} vdd', w=1, l=0.13)
     sheet.note(x + 110, y + 250, 'full-swing feedback switch')
     cap(sheet, 'C2' + side, x + 450, y + 200, summing, feedback)
-    cap(sheet, 'Ch%s0' % side, x + 550, y + 200, hold, output)
-    cap(sheet, 'Ch%s1' % side, x + 630, y + 200, hold, output)
+    cap(sheet, 'Ch%s0' % side, x + 550, y + 200, hold, hold_output)
+    cap(sheet, 'Ch%s1' % side, x + 630, y + 200, hold, hold_output)
+    sheet.note(x + 510, y + 250, 'output plates tied to the output outside')
     sheet.device('nmos', 'S6' + side, x + 800, y + 200, f'{hold} phi1a {summing} vss', w=1, l=0.13)
     sheet.note(x + 740, y + 250, '1u for a pole above 1 GHz')
     sheet.device('nmos', 'S7' + side, x + 950, y + 200, f'xref phi2a {hold} vss', w=0.5, l=0.13)
     sheet.note(x + 900, y + 250, 'precharge sets the summing-node level')
 
     sheet.note(x - 40, y + 330, 'switched-capacitor CMFB, Cs = 2 Cc so a refresh removes 2/3 of the error')
-    cap(sheet, 'Cc%s0' % side, x, y + 400, 'cmfb', cmfb)
+    cap(sheet, 'Cc%s0' % side, x, y + 400, 'cc_cmfb', cmfb)
     sheet.device('nmos', 'R6n' + side, x - 300, y + 400, f'{output} rst_d_n {cmfb} vss', w=1, l=0.13)
     sheet.device('pmos', 'R6p' + side, x - 300, y + 550, f'{output} rst {cmfb} vdd', w=1, l=0.13)
     sheet.device('nmos', 'R2' + side, x - 150, y + 400, f'oref rst {cmfb} vss', w=0.5, l=0.13)
@@ -132,15 +133,9 @@ def half(sheet, side, first, second, output, x, y):
     sheet.device('nmos', 'R3' + side, x + 1050, y + 400, f'xref rst {hold} vss', w=0.5, l=0.13)
     sheet.note(x + 860, y + 450, 'reset presets the hold island')
 
-    wire(sheet, 'Cpx' + side, x + 1300, y, summing, '4f')
-    wire(sheet, 'Cpa' + side, x + 1380, y, sampled, '6f')
-    wire(sheet, 'Cpo' + side, x + 1300, y + 200, output, '6f')
-    wire(sheet, 'Cph' + side, x + 1380, y + 200, hold, '2f')
-    sheet.note(x + 1260, y + 50, 'wire estimates')
-
 
 def dummies(sheet, x, y, count):
-    sheet.heading(x - 40, y - 80, 'dummy ring of the C1 and C2 array, both plates on vss')
+    sheet.heading(x - 40, y - 80, 'dummies of the C1, C2 and hold array, both plates on vss')
     for index in range(count):
         cap(sheet, 'Cd%d' % index, x + 80 * (index % 11), y + 100 * (index // 11), 'vss', 'vss')
 
@@ -154,13 +149,5 @@ def build():
     ota(sheet, 2200, -100)
     half(sheet, 'p', 'inp', 'inn', 'outp', 200, 900)
     half(sheet, 'n', 'inn', 'inp', 'outn', 200, 1600)
-    dummies(sheet, 200, 2300, 22)
-
-    # wire loads
-    wire(sheet, 'Cpt', 3600, -100, 'tail', '3f')
-    wire(sheet, 'Cpc', 3700, -100, 'cmfb', '3f')
-    wire(sheet, 'Cpr', 3800, -100, 'oref', '5f')
-    wire(sheet, 'Cps', 3600, 100, 'sp', '2f')
-    wire(sheet, 'Cpn', 3700, 100, 'sn', '2f')
-    wire(sheet, 'Cpq', 3800, 100, 'xref', '5f')
+    dummies(sheet, 200, 2300, 26)
     return sheet

@@ -6,7 +6,8 @@
 from .sheet import Sheet
 
 PORTS = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'leg_en'), ('iopin', 'iread'),
-         ('iopin', 'iref'), ('iopin', 'iclamp'), ('iopin', 'fuse'), ('iopin', 'ref_top')]
+         ('iopin', 'iref'), ('iopin', 'iclamp'), ('iopin', 'fuse'), ('iopin', 'ref_top'),
+         ('opin', 'drive'), ('ipin', 'sense')]
 CLAMP = dict(w=80, l=1, ng=8)
 
 
@@ -29,7 +30,8 @@ def build():
     # gate buffer
     sheet.heading(300, 380, 'gate buffer')
     sheet.device('nmos', 'MPLUS', 400, 520, 'first iclamp tail vss', w=8, l=1)
-    sheet.device('nmos', 'MMINUS', 600, 520, 'mirror drive tail vss', w=8, l=1)
+    sheet.device('nmos', 'MMINUS', 600, 520, 'mirror sense tail vss', w=8, l=1)
+    sheet.note(300, 450, 'Feedback input sense is tied to drive one level up, so a bench can break the loop.')
     sheet.device('rppd', 'RTAIL', 500, 640, 'tail vss', w=1, l=131.3)
     sheet.note(300, 410, 'Pair at the replica current density on a tail resistor: the tail sits at the')
     sheet.note(300, 430, 'knee, so the tail current is V_K / R_tail without a bias input.')
@@ -38,9 +40,9 @@ def build():
     sheet.note(880, 380, 'output stage, about 17 uA at tt')
     sheet.device('pmos', 'MOUT', 900, 480, 'drive first vdd vdd', w=16, l=0.5, ng=2)
     sheet.device('rppd', 'RLOAD', 920, 620, 'drive vss', w=1, l=84.85)
-    sheet.note(1080, 380, 'Miller 0.38 pF and nulling resistor')
+    sheet.note(1080, 380, 'Miller 0.38 pF, 12 k nulling resistor: its zero takes the gate line pole')
     sheet.device('cap_cmim', 'CMILLER', 1100, 480, 'first zero', w=16, l=16)
-    sheet.device('rppd', 'RZERO', 1100, 600, 'zero drive', w=1, l=9.4)
+    sheet.device('rppd', 'RZERO', 1100, 600, 'zero drive', w=1, l=47)
 
     # leg enable
     sheet.heading(300, 760, 'leg enable')

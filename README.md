@@ -108,20 +108,31 @@ Two commands do the whole set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the schematic netlists and the synthesised sequencer, then runs one read bench at typical (fuses at 0.9 and 1.1 of R_ref, both orders, and a one-period read_en pulse) |
-| `make tests` | runs the pytest tests of the measurement and netlist scripts |
+| `make run` | builds the schematic netlists, the preamplifier layout and the synthesised sequencer, then runs one read bench at typical on the extracted preamplifier (fuses at 0.9 and 1.1 of R_ref, both orders, and a one-period read_en pulse) |
+| `make tests` | runs the pytest tests of the measurement, netlist and layout scripts |
 
-`make signoff` runs the whole sign-off, as CI does in `.ci/run`.
+`make signoff` runs the whole sign-off of the read path, as CI does in
+`.ci/run`, which also signs off the drawn preamplifier alone
+(`signoff/preamp.toml`). The targets below run outside CI, and their results
+are kept in the design notes.
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | the shortest bench of each block at the process, passive and supply crossings (crossings notes) |
+| `make offset-breakdown` | the offset bench with mismatch in one block or device group at a time (preamplifier notes) |
+| `make layout-plot`, `layout-rules`, `layout-coupling` | the layout picture, the LU.b and wide-line spacing figures, and the summing-node coupling table (layout notes) |
+| `make legs-dev`, `strongarm-dev`, `preamp-dev` | the development benches of the sense legs, the latch and the preamplifier |
 
 ## 4 Tools
 
-The project needs the machine's EDA tools (ngspice, xschem and Yosys with
-read_slang) and the IHP SG13G2 kit under `PDK_ROOT`, plus Python 3 with numpy
-and pytest. It also needs `signoff`, the sign-off command
-of this machine: it simulates every bench at every corner and mismatch sample
-that the locked limits name, and judges each row. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is on the pending list.
+The project needs the machine's EDA tools (ngspice, xschem, Magic and Yosys
+with read_slang) and the IHP SG13G2 kit under `PDK_ROOT`, plus Python 3 with
+numpy and pytest, and KLayout's Python module (`PYTHON_EXE`). It also needs
+`signoff`, the sign-off command of this machine: it extracts the drawn
+preamplifier, runs its DRC and LVS, simulates every bench at every corner and
+mismatch sample that the locked limits name, and judges each row. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list.
 
 ## 5 Layout of the repository
 
@@ -130,29 +141,15 @@ is on the pending list.
 | `xschem/` | leaf schematics (sense_legs, ref_ladder, preamp, strongarm, clockgen) and the project's MOSFET symbols |
 | `spice/` | the hand-written top level, krimar_core (analog path) and krimar (with the sequencer) |
 | `rtl/` | the sequencer, krimar_seq.sv |
-| `scripts/` | synthesis script, the writer of the sequencer's SPICE, the generator of the whole-path decks |
+| `scripts/` | schematic generators, synthesis script, the writer of the sequencer's SPICE, the generator of the whole-path decks, the mismatch-split netlist writer |
+| `scripts/layout/` | the Magic script of the preamplifier, its EXTBlock pass, plot, coupling and kit-rule scripts |
 | `benches/` | ngspice decks, one for each figure |
 | `meas/` | measurement scripts that the benches run after ngspice |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `crossings/`, `sweeps/` | configurations that run outside CI: crossings and the offset breakdown |
+| `doc/` | design review, design notes and the layout picture |
 | `tests/` | pytest tests, test cases and planted faults |
 
 ## 6 Run times
 
-The times below were measured in the same CI run, on 8 cores with one
-ngspice thread a run. A bench run's time is that of one run at tt.
-
-| Run | Time |
-|---|---|
-| offset, one mismatch sample (8 reads, 2.6 us simulated) | 88 s mean over 120 samples (76 to 115 s) |
-| taps (15 reads back to back, 4.1 us) | 518 s |
-| read (4 reads, 2.1 us) | 268 s |
-| latency (single and margin read, 1.9 us) | 249 s |
-| supply (continuous reads, 1.7 us) | 201 s |
-| stability, clockgen, clamp | 11 s, 19 s, under 10 s |
-| whole `signoff run`, all corners, samples and the planted fault | 1842 s wall |
-| whole `.ci/run` | 1849 s wall, 13442 s of CPU |
-
-The whole-path benches carry the synthesised sequencer (78 cells) as
-transistors, which sets their cost. The offset rows take about 60 % of the
-CPU time of a run.
+RUNTIMES

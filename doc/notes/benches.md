@@ -2,7 +2,7 @@
 
 ## 1 Whole-path benches
 
-The read, taps, latency and supply decks are typed out by
+The read, taps, margin, latency and supply decks are typed out by
 `scripts/gen_benches.py` from read schedules, so that the pin, fuse and
 expected-bit waveforms of one deck always agree. Each deck starts at power-up
 (the IP supply ramps in 20 ns), holds rst_n low until 275 ns, and counts its
@@ -17,20 +17,89 @@ read path.
 |---|---|---|---|
 | read | 0.9, 1.1, 0.9 of R_ref on the normal tap, then 1.1 from a one-period read_en pulse | 2.1 us | `meas.reads --reads 4` |
 | taps | 0.9, 1.1, 0.9 of the tap ratio, open, intact, back to back on each of the three taps | 4.1 us | `meas.reads --reads 15` |
-| latency | single read, then margin read, read_en rising 1 ns after a clk edge | 1.9 us | `meas.latency --reads 2` |
+| margin | margin reads back to back: 0.9, 1.1, 0.9 of the low tap ratio, 0.9, 1.1, 0.9 of the high tap ratio, open, intact | 5.5 us | `meas.margin --reads 8` |
+| latency | single read of 1.1 R_ref, then a margin read of 1.1 times the high tap ratio, read_en rising 1 ns after a clk edge | 1.9 us | `meas.latency --reads 2`, then `meas.reads` on the pass bit |
 | supply | continuous reads; average over 16 periods (four reads) | 1.7 us | `meas.supply` |
+
+A deck with margin reads also carries the expected pass bit, which is high
+when the normal, low and high taps give the same bit. The data bit of a
+margin read is that of the normal tap. In the margin deck the pass bit
+takes both values, and meas.margin counts a read right only when its data
+bit on data_valid and its pass bit on the next pass_valid both match. The
+margin read of the latency deck is expected to pass, so its pass bit must
+leave its reset level, and the latency bench prints that check as
+pass_correct.
 
 ## 2 Offset bench
 
-The offset bench drives the analog path (krimar_core) without the sequencer.
-It measures R_ref of its own mismatch sample from two operating points, the
-second with the fuse at the first estimate, so that the bleeder carries no
-current and the normal tap carries I_ref alone. It then bisects the trip ratio
-over plus and minus 10 % in seven reads (0.16 % or 0.13 mV steps). Every read
-starts with the legs off, releases the preamplifier's reset, runs three flush
-cycles and strobes at the end of SENSE, with cds_en high from mid-SENSE to
-mid-CAPTURE as the sequencer gives it. The figure is
-I_read (R_trip - R_ref), referred to the fuse node.
+The offset bench drives the analog path (krimar_core) without the sequencer
+and finds the trip point of one mismatch sample by bisection on the fuse
+resistor. The figure is I_read (R_trip - R_ref), referred to the fuse node.
+
+R_ref of the sample comes from one operating point with the legs on and the
+fuse at 4 kOhm. The bleeder adds (V_F - V_S) / R_b at the normal tap, with
+R_b = 4 R_ref, so R_ref = (5 V_S - V_F) / (4 I_ref), and I_read is taken
+from the same point. At the operating point the preamplifier draws no charge
+from the tap. In a transient, R_ref computed from the same nodes moves by a
+few tenths of a percent with the sampling switches, so a value read there
+depends on the instant.
+
+Each read is one transient from power-up, as the sequencer runs a read, with
+the times below. The leg source carries a dc value that turns the legs on
+for the operating point, and the transient starts from its value at 0.
+
+| Time (ns) | Event |
+|---|---|
+| 0 to 20 | the IP supply ramps up, legs off, preamplifier in reset |
+| 20 | legs on (leg_en rises) |
+| 100 to 150 | SETTLE, amp_rst_n low since power-up, released at 150 ns |
+| 150 to 200 | FLUSH |
+| 200 to 250 | SENSE, cds_en rises at 225 ns |
+| 250 | strobe (lclk rises) |
+| 260 | cmp_q taken, end of the transient |
+
+The sequencer turns the legs on two or more periods before SETTLE. Here they
+come on 80 ns before it, so the bench gives a read less time to settle than
+the sequencer does.
+
+The bisection spans plus and minus 3.2 mV at the fuse node around R_ref, in
+five reads, which leaves a final step of 0.2 mV. The figure is the middle of
+the last interval. When the interval still touches either end of the span
+after five reads, the trip point lies outside it, and the bench prints an
+ngspice error and no figure, so the run is voided. The bench keeps
+reltol = 1e-4, and uses KLU.
+
+The bench it replaced took R_ref in the transient at the end of FLUSH, spent
+its first read on a nominal 4 kOhm fuse to find it, and bisected plus and
+minus 10 % in seven more reads (0.13 mV steps). Its reads ran to 320 ns,
+with the legs on at 100 ns, the reset released at 200 ns and the strobe at
+300 ns. Both benches were run with `signoff sim signoff/krimar.toml offset
+--corner tt --samples 5` on the same schematic netlists (seeds 1 to 5, one
+thread a run) on a shared 8-core machine, the old one from a copy of its
+deck under another bench name. The CPU times below are the run times of
+single-thread runs. The CI run of the old bench took 88 s a sample on an
+idle machine.
+
+| Seed | Old offset (mV) | New offset (mV) | Old R_ref (Ohm) | New R_ref (Ohm) | Old CPU (s) | New CPU (s) |
+|---|---|---|---|---|---|---|
+| 1 | 0.529 | 0.70 | 4009.5 | 4005.9 | 187 | 95 |
+| 2 | 0.773 | 0.90 | 4002.8 | 3999.0 | 194 | 103 |
+| 3 | 0.891 | 1.10 | 4013.4 | 4008.4 | 230 | 98 |
+| 4 | 0.523 | 0.70 | 4013.7 | 4008.1 | 217 | 93 |
+| 5 | 1.131 | 1.30 | 4008.7 | 4002.0 | 195 | 95 |
+| mean | 0.769 | 0.94 | | | 203 | 97 |
+
+The new bench reads 0.13 to 0.21 mV higher. R_ref from the operating point
+is 3.6 to 6.7 Ohm lower than the old transient value, which accounts for
+0.07 to 0.13 mV, and the rest is within the steps of the two benches. A
+version with the reset released at 100 ns and the strobe at 200 ns read
+seed 5 at 1.3 mV, against 1.1 mV with the old timing and with the timing
+above (an earlier preamplifier netlist, with 22 dummy capacitors), so the
+later release was kept. A change in the device count of a cell moves the
+mismatch draws, so offsets of the same seed compare only on one netlist.
+The new bench also ran seeds 1 and 2 at the other corners on the same
+netlist, at 98 s a sample: 0.7 and 2.1 mV at ss_cold, -0.1 and 0.1 mV at
+ff_hot, 0.7 and 0.9 mV at ff_hot_rwcs.
 
 ## 3 Failures met
 
@@ -44,3 +113,11 @@ I_read (R_trip - R_ref), referred to the fuse node.
   reltol = 1e-4.
 - A value echoed after `tran` was taken from the transient plot and was not
   found. R_ref is now echoed right after the operating point that makes it.
+- The first rewrite of the stability bench, which breaks the loops at the
+  preamplifier's pins, gave 464 degrees for the CMFB loop. The DC drive of
+  the CMFB node entered on the gate side of the probe, so its own loop
+  (gain 100 through 1 MH) stayed closed and resonated near 35 kHz. Each DC
+  drive now reads and feeds its loop on the two sides of the probe.
+- An operating point of the whole analog path with the supply up needs
+  source stepping and takes 4 to 7 s, a third of a read, so the offset bench
+  takes one for R_ref and starts every read from power-up.

@@ -60,11 +60,31 @@ lclk stayed low at every corner while cds_en was low. The ff_hot_rwcs figures eq
 
 At tt the loads take (8 x 60.5 fF + 25.9 fF) x 1.2 V x 20 MHz = 12.2 uA, and the generator itself takes about 4.2 uA (4.0 uA measured with the loads removed, before the clock input buffers were lengthened). With 40 fF on each phase line the total would be about 12 uA.
 
+### 3.1 Under mismatch
+
+The clock_phases bench repeats the nonoverlap, advance and strobe-lead measurements over one clock period with the same loads, for one mismatch sample a run. It starts from the operating point with clk high, so it needs no power-up, and takes about 4 s of CPU a run at tt (5 s at ss_cold) against 19 s for the clockgen bench. Its nominal figures at tt, ss_cold and ff_hot agree with those of the clockgen bench within 10 ps. The rows nonoverlap_12_mismatch, nonoverlap_21_mismatch, advance_1_mismatch, advance_2_mismatch and strobe_lead_mismatch hold every one of 10 samples to the limits of the nominal rows, at tt, ss_cold and ff_hot.
+
+The table gives the smallest value over the 10 samples at each corner, from `signoff sim` runs on the schematic netlist.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Nonoverlap, phi1 fall to phi2 rise (ns) | 1.11 | 1.62 | 0.91 | 0.5 to 3 |
+| Nonoverlap, phi2 fall to phi1 rise (ns) | 1.11 | 1.62 | 0.91 | 0.5 to 3 |
+| Advance of phi1a fall (ns) | 0.40 | 0.43 | 0.41 | at least 0.3 |
+| Advance of phi2a fall (ns) | 0.41 | 0.45 | 0.41 | at least 0.3 |
+| Lead of lclk rise over phi2 fall (ns) | 1.53 | 1.93 | 1.45 | at least 0.5 |
+
+The largest nonoverlap was 1.68 ns, at ss_cold. The advance spreads most, by up to 0.11 ns between samples at ss_cold, because it is the difference of two delay chains of long-channel inverters.
+
 ## 4 Design failures
 
 - The first cut had delay inverters of L 1 um. The nonoverlap was 2.43 ns at tt, so it would have passed 3 ns at ss_cold, and the supply current was 18.9 uA, of which 6.7 uA was the generator's own. The chains were shortened to L 0.3 and 0.6 and the gates were brought near minimum size.
 
 - The lead of lclk over phi2 fall was 1.40 ns at ss_cold, less than the 2.2 ns the latch takes to its output there. The clock input buffers were lengthened to L 0.8, which delays every phase by about 0.5 ns and leaves the nonoverlap and the advance unchanged, because both are set behind the NOR gates.
+
+### 3.2 What the strobe lead covers
+
+The rows strobe_lead and strobe_lead_mismatch check that lclk rises before phi2 falls, so the strobe edge and the common-mode kickback of the latch land while C2 still closes the preamplifier loop. They do not show that the latch has decided by then. The StrongARM takes 1.56 ns at ff_hot to 3.3 ns at ss_cold to resolve 1 mV at its input (strongarm notes), against a lead of 1.45 to 1.98 ns, so near the trip point the regeneration often ends after phi2 has fallen. In the nonoverlap gap that follows, the summing nodes float and only the OTA holds the outputs. How far they move there was not measured on its own. The read, taps and offset benches include this timing and read correctly. The wording of the row was changed from an earlier claim that the latch decides on a closed loop.
 
 ## 5 Open items
 

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The preamplifier is a fully differential capacitive-reset gain stage with correlated double sampling. A single-stage OTA (PMOS tail, PMOS pair, cascoded NMOS loads) drives the StrongARM latch directly. Each half has a sampling capacitor C1 (eight 25 fF cap_cmim units), a feedback capacitor C2 (one unit) and a hold capacitor Chold (two units). The top plates of C1 and C2 sit on the summing node (xp, xn), so the bottom-plate parasitics hang on driven nodes. The C1 and C2 units of both halves form one array with a ring of 22 dummy units, whose plates are both on vss.
+The preamplifier is a fully differential capacitive-reset gain stage with correlated double sampling. A single-stage OTA (PMOS tail, PMOS pair, cascoded NMOS loads) drives the StrongARM latch directly. Each half has a sampling capacitor C1 (eight 25 fF cap_cmim units), a feedback capacitor C2 (one unit) and a hold capacitor Chold (two units). The top plates of C1 and C2 sit on the summing node (xp, xn), so the bottom-plate parasitics hang on driven nodes. The C1, C2 and hold units of both halves form one common-centroid array with 26 dummy units around and inside it, whose plates are both on vss (layout notes).
 
 In phi1 the left plate of C1 takes the half's first input (F for the p half, S for the n half), C2 takes oref, and Chold closes the OTA loop from the output to the summing node through the summing-node switch on phi1a. The output stays near its last value, because Chold still holds the previous output. In phi2 the inputs cross, C2 closes the loop from the output, and the free plate of Chold is precharged to xref on phi2a. The summing nodes have no DC path in operation.
 
@@ -21,8 +21,12 @@ The ports are listed below in their .subckt order.
 | outp, outn | output | outp - outn = +G (inp - inn), common mode oref |
 | phi1, phi1_b, phi1a, phi1a_b | input | reset phase and its advanced copy |
 | phi2, phi2_b, phi2a, phi2a_b | input | amplify phase and its advanced copy |
+| hold_outp, hold_outn | analog | output-side plates of the hold capacitors, tied to outp and outn at the level above |
+| cmfb | analog | CMFB node, the gates of the CMFB loads M5 and M6 |
+| cc_cmfb | analog | CMFB-side plates of the Cc capacitors, tied to cmfb at the level above |
+| rst_cmfb | analog | CMFB side of the reset short R4, tied to cmfb at the level above |
 
-phi1_b, phi1a_b and phi2a_b are not used inside the cell. The schematic is typed out by scripts/schematics/preamp.py.
+phi1_b, phi1a_b and phi2a_b are not used inside the cell. The last five ports are loop breaks for the stability bench, so that it can open the loops on the extracted cell, whose devices are renumbered. krimar_core ties them. The schematic is typed out by scripts/schematics/preamp.py.
 
 ## 2 Charge equations
 
@@ -56,7 +60,7 @@ Every transistor of the OTA and its bias is drawn in 2 um fingers, at 1 uA a fin
 - oref = 5/12 vdd from twelve 50 kOhm rppd units (2 uA at 1.2 V). It drives capacitors only. At 1.08 V it is 0.45 V, and benches/strongarm_dev.sp at that input common mode and ss_cold resolves 0.2 mV with a delay of 3.3 ns at 1 mV.
 - CMFB: one 25 fF unit of Cc per side from the Cc node to the CMFB node, and two units of Cs per side, refreshed to oref and vbias in phi1 and placed across Cc in phi2.
 - Switches: 1u/0.13u NMOS for the inputs and the phi1a summing-node switch (a pole near 1 GHz with the 42 fF seen through Chold), 0.5u/0.13u for the reference, precharge and CMFB switches, and an NMOS plus PMOS pair on phi2 for C2 to the output.
-- Reset: rst_n low ties the summing nodes and the Chold plates to xref, shorts the outputs onto the CMFB gate (R4, R5), and swaps Cc from the output to oref (R6, R2). The OTA then balances itself in a diode loop, no OTA current flows into a reference, and Cc is preset to oref minus the CMFB voltage that balances the OTA. The second reset inverter delays the reconnection of Cc, so the diode opens first.
+- Reset: rst_n low ties the summing nodes and the Chold plates to xref, shorts the outputs onto the CMFB gate (R4, 2u/0.13u, and R5), and swaps Cc from the output to oref (R6, R2). The OTA then balances itself in a diode loop, no OTA current flows into a reference, and Cc is preset to oref minus the CMFB voltage that balances the OTA. The second reset inverter delays the reconnection of Cc, so the diode opens first.
 - Wire estimates (cap_cpara): 4 fF on each summing node, 6 fF on each C1 bottom plate and each output, 2 fF on each Chold plate, 2 fF on each cascode source and 3 to 5 fF on the tail, CMFB and reference nodes.
 
 ## 4 Operating point at ss_cold
@@ -80,22 +84,52 @@ The load stack keeps 0.25 V above the sum of the two vdsat values. The bottom lo
 
 ## 5 Results
 
-The loop margins and cm_settle_mv are from benches/stability.sp, and the rest from benches/preamp_dev.sp, both on the schematic netlist. The loops are broken with Tian's method at the hold capacitors (differential) and at the Cc capacitors (common mode), with the switches in their phi1 state. The open-loop gain is the DC change of outp - outn over the change of xp - xn. The supply current excludes ibias.
+The loop margins and cm_settle_mv are from benches/stability.sp, and the rest from benches/preamp_dev.sp (`make preamp-dev`), both run on the schematic netlist after its wire estimates were removed for the layout, with R4 at 2u. No figure here is from the extracted layout yet.
 
-| Corner | OTA DC gain | dm_phase_margin_deg | cm_phase_margin_deg | cm_settle_mv | xref (V) | oref (V) | Supply current (uA) |
-|---|---|---|---|---|---|---|---|
-| tt | 61.0 | 114.7 | 104.7 | 3.3 | 0.41 | 0.50 | 59.0 |
-| ss_cold | 54.8 | 119.3 | 97.0 | 6.2 | 0.26 | 0.45 | 50.7 |
-| ff_hot | 66.2 | 113.5 | 106.9 | 14.6 | 0.60 | 0.55 | 66.7 |
-| ff_hot_rwcs | 57.7 | 115.1 | 107.8 | 9.4 | 0.53 | 0.55 | 66.5 |
+The stability bench breaks each loop with Tian's method at a loop-break port: the differential loop between hold_outp, hold_outn and the outputs, the CMFB loop between cc_cmfb and cmfb with the switches in their phi1 state, and the preset loop between rst_cmfb and cmfb with rst_n low. It probes only ports and the labelled nets xref, oref, vbias, hp and hn, so the extracted cell runs in it unchanged. In the phi1 state the summing nodes and the CMFB node get DC paths through 1 MH inductors for the operating point, and each DC drive reads and feeds its loop on the two sides of the probe, so the probe breaks it as well. In the preset loop the reset switches set those nodes, and the DC paths are open.
+
+preamp_dev prints the open-loop gain of the OTA (the DC change of outp - outn over the change of xp - xn, phi1 state with the DC paths of the stability bench), the operating point of the table in section 4, the supply current without ibias (average from 600 to 800 ns), and a read after a saturated one. That read holds F at 0.3 V until 400 ns, then sets it 2.6 mV below S and runs a read as the sequencer does: SETTLE (rst_n low) from 400 to 450 ns, FLUSH, SENSE and the strobe at 550 ns. The closed-loop gain is the output at 800 ns over -2.6 mV, seven cycles after the reset, where the linear memory has died out. residue_mv is the difference between the outputs at 550 and 800 ns, referred to the input by that gain.
+
+The figures of both benches are listed below.
+
+| Corner | OTA DC gain | Closed-loop gain | dm_phase_margin_deg | cm_phase_margin_deg | preset_cm_phase_margin_deg | cm_settle_mv | residue_mv | Output and summing-node CM (V) | Supply current (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 61.0 | 15.74 | 115.2 | 105.6 | 79.8 | 5.6 | 0.63 | 0.508, 0.443 | 59.1 |
+| ss_cold | 54.8 | 15.52 | 120.4 | 97.6 | 69.1 | 4.3 | 0.65 | 0.463, 0.260 | 51.3 |
+| ff_hot | 66.2 | 15.72 | 113.9 | 108.0 | 96.5 | 17.5 | 0.68 | 0.552, 0.666 | 66.3 |
+| ff_hot_rwcs | 57.7 | 15.79 | 115.5 | 108.8 | 96.2 | 12.5 | 0.75 | 0.554, 0.600 | 66.2 |
 
 cm_settle_mv is taken with the reset released 300 ns after power-up, the earliest that the sequencer can end its first SETTLE cycle.
 
-At tt the reset-phase loop gain at 10 kHz is 10 dB for the differential loop and 21 dB for the common-mode loop. The supply current at tt splits into 48 uA of tail, 2 uA each in Mbm, the replica and the cascode bias, 3 uA in the xref branch and 2 uA in the oref divider.
+The supply current at tt splits into 48 uA of tail, 2 uA each in Mbm, the replica and the cascode bias, 3 uA in the xref branch and 2 uA in the oref divider.
 
-The full-scale memory test of benches/preamp_dev.sp holds F at 0.3 V until 400 ns and then 2.6 mV below S. At tt the differential output is 0.91 V at the last full-scale strobe, 0.63 V one cycle later, 0.61 V two cycles later and still 0.53 V eight cycles later, against about -0.04 V when settled. The residue after one cycle is therefore about 0.70 of the full-scale output (0.62 at ss_cold). The figures closed_loop_gain and residue_* that the bench prints refer to the unsettled 800 ns value and are not valid until this is fixed.
+After a full-scale read (0.94 V of differential output at tt), the SETTLE reset leaves 0.63 mV at the input of the next read at tt and 0.75 mV at ff_hot_rwcs. That is about 1 % of the full-scale output, against 70 % when one FLUSH cycle followed the saturated read without a reset.
 
-## 6 Design failures met
+## 6 Offset breakdown
+
+The table splits the residual sense offset at ss_cold by the block whose devices carry mismatch. `make offset-breakdown` writes a copy of the leaf netlists with mm_ok=0 on every kit device outside the named block (scripts/mismatch_only.py) and runs the offset bench of sweeps/offset_breakdown.toml on it. The runs below used the earlier offset bench (R_ref from the transient, seven bisection reads over plus and minus 10 %, a final step of about 0.13 mV at the fuse node), so a figure under about 0.06 mV does not show, and 8 to 10 samples give sigma to about 25 %. The block rows ran on the schematic netlists with the preamplifier's wire estimates; the rows inside the preamplifier ran after those were removed and R4 was widened. All are schematic runs, except the last row.
+
+| Mismatch in | Samples | Mean (mV) | Sigma (mV) | Mean plus 3 sigma (mV) |
+|---|---|---|---|---|
+| no device (systematic part) | 2 | 0.066 | | 0.07 |
+| strongarm | 10 | 0.037 | 0.121 | 0.40 |
+| sense_legs, ref_ladder and clockgen | 10 | 0.096 | 0.040 | 0.22 |
+| preamp | 10 | 0.051 | 0.453 | 1.41 |
+| preamp, input pair M1 and M2 | 7 | 0.174 | 0.152 | 0.63 |
+| preamp, loads, cascodes and tail | 8 | 0.192 | 0.433 | 1.49 |
+| preamp, C1, C2, hold, Cc and Cs | 8 | 0.068 | under one step | 0.07 |
+| preamp, all switches | 8 | 0.082 | 0.524 | 1.65 |
+| preamp, S6 (summing-node switch) | 8 | 0.068 | under one step | 0.07 |
+| preamp, R1, R3 and S7 (reset and precharge) | 8 | 0.068 | under one step | 0.07 |
+| preamp, S1 to S5 (input and feedback switches) | 8 | 0.093 | 0.328 | 1.08 |
+| preamp, R4 to R6 and S8 to S11 (output and CMFB switches) | 8 | 0.191 | 0.118 | 0.54 |
+| every device, extracted preamplifier of the first layout | 10 | 0.360 | 0.577 | 2.09 |
+
+The preamplifier sets the figure, and within it the loads and the input and feedback switches, not the summing-node switch or the capacitors, whose charge the CDS and the bottom-plate timing keep out. With the switches mismatched as in the "all switches" row, and the latch driven from the preamplifier outputs through ideal unity buffers (an experiment, not the circuit), the sigma fell from 0.52 to 0.05 mV. The common-mode kickback of the StrongARM (46 to 90 mV on its inputs) lands on the outputs while the latch regenerates, and mismatch in the preamplifier turns part of it into a differential error before the OTA loop can answer. The loads group was not run with the buffers. The trial below points the same way for it.
+
+Two capacitors from the latch inputs to the strobe-driven tail gate (tail_g), which inject a charge opposite to the kickback, were tried with mismatch in the loads group alone. With 15 fF per side the sigma fell from 0.43 to 0.25 mV and the mean moved from +0.19 to -0.18 mV; with 25 fF the sigma was 0.23 mV and the mean -0.60 mV. The change is not taken: the mean moves with the capacitor, and the trial ran at ss_cold only. It points to the next step for the stretch limit, a latch whose common-mode kickback is cancelled or isolated, checked at every corner together with the latch offset and decision time.
+
+## 7 Design failures met
 
 - Outputs at the summing-node level. With one common-mode level of 0.30 V, the NMOS loads had 0.3 V of drain voltage and the OTA gain was 18 to 20. The summing nodes now stay at xref and the outputs move to oref, which makes room for cascoded loads, and the OTA gain is 55 to 66.
 - Reset that fought the OTA. In reset, the OTA current imbalance flowed through the output reset switches into the 45 kOhm vcm divider and lifted it to about 0.6 V, and Cc was preset from that level. The outputs are now shorted onto the CMFB gate in reset, and Cc is preset from oref while it is off the output, so no OTA current reaches a reference.
@@ -104,11 +138,12 @@ The full-scale memory test of benches/preamp_dev.sp holds F at 0.3 V until 400 n
 - Tail current 19 % high. Mbm had its drain 0.3 V above the diode. It now has two 1.7u fingers.
 - False operating point in the stability bench. The unclamped CMFB drive went below ground, turned on the off switches at the CMFB node and pulled vbias to -0.6 V. The drive is now clamped to 0.1 to 0.6 V.
 - Timestep too small at ff_hot in the start-up transient (node tail). A 0.2 ns maximum step fixed it.
-- Timestep too small at ff_hot_rwcs in the same transient (node xref, at a phase edge during reset), after the junction areas of Mnx were set by the kit's odd-finger rule. A 0.1 ns maximum step fixed it.
+- Timestep too small at ff_hot_rwcs in the same transient (node xref, at a phase edge during reset), after the junction areas of Mnx were set by the kit's odd-finger rule. A 0.1 ns maximum step fixed it. preamp_dev stopped the same way at ff_hot (at the bias source) until its DC drives were opened in the transient, and it now runs with the same step.
+- Preset loop short of margin. With R4 at 1u/0.13u, the common-mode loop that R4 closes in reset (the OTA outputs onto the CMFB gates and Cc, about 0.3 pF) had 59.5 degrees at ss_cold and 75.5 at tt, with the wire estimates still in the schematic. The on-resistance of R4 against the CMFB node places a pole near the crossover of that loop (130 MHz at ss_cold). R4 is now 2u/0.13u, which gives 68.2 degrees at ss_cold on the same netlist. A wider R4 puts more channel charge on the CMFB node when the reset opens, and cm_settle_mv at ff_hot rose from 13.9 to 17.7 mV. 1.5u gave 64.9 degrees and 15.7 mV, and 3u gave 71.9 degrees and 21.6 mV. A 1u PMOS on rst_n in parallel with R4 left the margin at 59.5 degrees.
 
-## 7 Open items
+## 8 Open items
 
 - A saturated read is not cleared by the CDS cycles alone. When the output saturates in phi2, the island keeps a differential charge error of about 0.3 V, which the OTA cannot absorb through Chold in the next phi1. The error decays only through the Chold precharge, at 0.84 per cycle, whatever the OTA gain, so one FLUSH cycle leaves about 0.7 of a full-scale output. The sequencer therefore holds rst_n low for the SETTLE cycle of every read and margin step, which presets the island before FLUSH. An open fuse followed by an intact one on the low tap read wrong before this change and reads right after it (taps bench at tt).
-- cm_settle_mv is 3 to 15 mV. xref (100 kOhm source) and oref (146 kOhm source) are still settling when the first reset is released, so Cc is preset a few mV off, and the island common mode recovers at 0.84 per cycle.
+- cm_settle_mv is 4 to 18 mV, 2.5 mV under its limit at ff_hot since R4 was widened. xref (100 kOhm source) and oref (146 kOhm source) are still settling when the first reset is released, so Cc is preset a few mV off, and the island common mode recovers at 0.84 per cycle.
 - The reset-phase differential loop gain is 10 dB, set by Chold against the gate-drain capacitance of the pair.
-- The stability bench addresses the hold and sense capacitors by their instance names (xchp0, xccp0 and so on) and the Cc node (cp, cn), which an extracted netlist must keep.
+- A read after a saturated one starts 0.6 to 0.75 mV off at the input (section 5), which the offset bench does not see, because each of its reads starts from power-up.

@@ -39,6 +39,21 @@ The trip voltage V_T = I_read R_ref was taken from `signoff sim` runs of the cla
 
 V_T stays inside 70 to 90 mV at every corner. The fuse voltage on each tap is given in the sense legs datasheet, because it is set by the clamps, and the high tap is the worst case there.
 
+### 3.1 Tap ratios under mismatch
+
+The tap_ratio bench forces 20 uA into ref_top from a bench current source, leaves the fuse end of the bleeder open as at the trip, and reads node S from an operating point with each tap selected in turn. The low and high ratios are taken against the normal tap of the same sample, because the kit's rppd mismatch draws are not centred on the nominal value. The figures low_pct and high_pct are the errors of those ratios against 0.75 and 1.5, in percent. A run takes about 0.4 s of CPU.
+
+The rows tap_ratio_low_sigma and tap_ratio_high_sigma take 30 samples at every corner and allow a sigma of 0.3 %. A margin read tells 0.9 from 1.1 times a tap ratio, and 0.3 % keeps the ratio's 3 sigma under a tenth of that 10 % window, which leaves the rest to the sense offset (3 mV against a trip of 73 mV at ff_hot, about 4 %). The following table gives the figures from `signoff sim` runs on the schematic netlist.
+
+| Corner | Low tap sigma (%) | High tap sigma (%) | Low tap mean (%) | High tap mean (%) |
+|---|---|---|---|---|
+| tt | 0.087 | 0.070 | -0.025 | 0.010 |
+| ss_cold | 0.087 | 0.070 | -0.025 | 0.010 |
+| ff_hot | 0.086 | 0.070 | 0.002 | -0.022 |
+| ff_hot_rwcs | 0.087 | 0.070 | -0.005 | -0.014 |
+
+The sigma does not change with the corner, because the kit's rppd mismatch is a relative draw a unit.
+
 ## 4 Design failures met
 
 None were met in this block.

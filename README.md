@@ -10,7 +10,8 @@ source clamps hold the fuse below 0.3 V even when it is blown. A fully
 differential capacitive-reset CDS preamplifier on cap_cmim compares the two
 nodes, a StrongARM latch decides, and a SystemVerilog sequencer runs single
 reads on the tap chosen by pins, or three-tap margin reads that return a pass
-bit.
+bit. The preamplifier is drawn in Magic, and every bench simulates its
+extracted netlist; the other blocks are still schematics.
 
 ```
  iread  iref  iclamp        ibias          clk rst_n read_en margin_en tap_sel[1:0]
@@ -66,24 +67,31 @@ later.
 
 The table below is the specification table that `signoff run
 signoff/krimar.toml` (signoff 1.6c) wrote in `.ci/run` on a clean clone of
-this landing, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and 30
-fixed-seed mismatch samples at each corner for the offset rows. Every figure
-is from the xschem schematics with estimated wire loads, since no block is
-drawn yet, and none is from an extracted layout. The offset rows ask for the
-extracted preamplifier, so their figures stand for the schematic until the
-layout exists. The last six rows are the project's own.
+commit ffcdada, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and
+fixed-seed mismatch samples for the rows that have them. The preamplifier is
+drawn, and every bench simulated its extracted netlist (capacitance only).
+The other blocks are schematics with estimated wire loads, and for that
+reason signoff marks every row "on the schematic". That run ended SIGNOFF
+FAIL: ss_cold sample 29 of the offset bench stopped with timestep too small,
+so signoff printed the two offset rows as not measured. The bench has since
+been given a 0.5 ns largest step, with which that sample runs through
+(bench notes), and the run was not repeated. The other failed rows are on
+signoff/pending. The last sixteen rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual sense offset after CDS, referred to the fuse node, mean plus and minus 3 sigma, extracted preamplifier | at least -3, at most 3 | 2.1339 | mV | ss_cold, 3sigma of 30 samples | -1.4634 | 2.1339 | met on the schematic |
-| Stretch goal for the residual sense offset | at least -1.5, at most 1.5 | 2.1339 | mV | ss_cold, 3sigma of 30 samples | -1.4634 | 2.1339 | missed on the schematic (stretch) |
+| Residual sense offset after CDS, referred to the fuse node, mean plus and minus 3 sigma, extracted preamplifier | at least -3, at most 3 |  | mV |  |  |  | not measured |
+| Stretch goal for the residual sense offset | at least -1.5, at most 1.5 |  | mV |  |  |  | not measured (stretch) |
 | Fuses at 0.9 and 1.1 times the reference resistor read correctly on the normal tap, applied in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Intact, open and 0.9 and 1.1 times each tap ratio read correctly on all three taps, in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Margin reads return the right data and pass bits for intact, open, and 0.9 and 1.1 times the low and high tap ratios, in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Read-enable to latched data with a 20 MHz clock, worst enable phase | at most 400 | 324.7 | ns | ss_cold | 324.3 | 324.7 | met on the schematic |
-| Largest voltage across the fuse for any fuse from intact to open, during reads | at most 0.3 | 0.2612 | V | ff_hot_rwcs | 0.22786 | 0.2612 | met on the schematic |
-| Preamplifier differential loop phase margin in the reset phase | at least 60 | 119.34 | deg | ss_cold | 119.34 | 119.34 | met on the schematic |
-| Preamplifier common-mode feedback loop phase margin in the reset phase | at least 60 | 97.021 | deg | ss_cold | 97.021 | 107.83 | met on the schematic |
-| Average supply current during continuous reads, bench read, reference and bias currents excluded | at most 150 | 99.715 | uA | tt | 99.715 | 99.715 | met on the schematic |
+| Largest voltage across the fuse for any fuse from intact to open, during reads | at most 0.3 | 0.26034 | V | ff_hot_rwcs | 0.22634 | 0.26034 | met on the schematic |
+| Preamplifier differential loop phase margin in the reset phase | at least 60 | 115.84 | deg | ss_cold | 115.84 | 115.84 | met on the schematic |
+| Preamplifier common-mode feedback loop phase margin in the reset phase | at least 60 | 111.61 | deg | ff_hot | 111.61 | 113.73 | met on the schematic |
+| Preamplifier common-mode loop phase margin while the preamplifier is held in reset by rst_n, outputs tied to the CMFB gate | at least 60 | 73.148 | deg | ss_cold | 73.148 | 100.89 | met on the schematic |
+| Phase margin of the clamp gate buffer loop of the sense legs, loaded by the clamp gates | at least 60 | 66.23 | deg | ff_hot | 66.23 | 91.8 | met on the schematic |
+| Average supply current during continuous reads, bench read, reference and bias currents excluded | at most 150 | 105.86 | uA | tt | 105.86 | 105.86 | met on the schematic |
 | Largest difference between model and transistor trip ratio over the three taps | at most 2 |  | % |  |  |  | not measured |
 | Share of self-checks passed by the sequencer testbench | at least 1 |  |  |  |  |  | not measured |
 | Share of sequencer output bits known after reset | at least 1 |  |  |  |  |  | not measured |
@@ -92,15 +100,38 @@ layout exists. The last six rows are the project's own.
 | Hold slack of the routed sequencer, slow corner | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Preamplifier output common mode at the first strobe after the earliest reset release from power-up, against its final value | at most 20 | 14.54 | mV | ff_hot | 3.1399 | 14.54 | met on the schematic |
+| Preamplifier output common mode at the first strobe after the earliest reset release from power-up, against its final value | at most 20 | 69.606 | mV | ff_hot_rwcs | 14.142 | 69.606 | missed on the schematic |
 | Gap from the fall of phi1 to the rise of phi2 | at least 0.5, at most 3 | 0.9232 | ns | ff_hot | 0.9232 | 1.6493 | met on the schematic |
 | Gap from the fall of phi2 to the rise of phi1 | at least 0.5, at most 3 | 0.9231 | ns | ff_hot | 0.9231 | 1.6492 | met on the schematic |
 | phi1a falls ahead of phi1 | at least 0.3 | 0.4243 | ns | ff_hot | 0.4243 | 0.4968 | met on the schematic |
 | phi2a falls ahead of phi2 | at least 0.3 | 0.4244 | ns | ff_hot | 0.4244 | 0.4969 | met on the schematic |
-| lclk rises ahead of the fall of phi2, so the latch decides on a closed loop | at least 0.5 | 1.4577 | ns | ff_hot | 1.4577 | 1.9759 | met on the schematic |
+| lclk rises ahead of the fall of phi2, so the strobe and its kickback come while the amplify loop is closed | at least 0.5 | 1.4577 | ns | ff_hot | 1.4577 | 1.9759 | met on the schematic |
+| StrongARM input offset sigma at the preamplifier output common mode, its budget in the sense offset | at most 3 | 2.6541 | mV | ff_hot, sigma of 20 samples | 1.3693 | 2.6541 | met on the schematic |
+| Mean StrongARM input offset over the same samples | at least -1, at most 1 | 0.39063 | mV | ff_hot, mean of 20 samples | 0.26563 | 0.39063 | met on the schematic (stretch) |
+| Gap from the fall of phi1 to the rise of phi2, every mismatch sample | at least 0.5, at most 3 | 0.91012 | ns | ff_hot sample 4 | 0.91012 | 1.676 | met on the schematic |
+| Gap from the fall of phi2 to the rise of phi1, every mismatch sample | at least 0.5, at most 3 | 0.9086 | ns | ff_hot sample 1 | 0.9086 | 1.6662 | met on the schematic |
+| phi1a falls ahead of phi1, every mismatch sample | at least 0.3 | 0.4016 | ns | tt sample 8 | 0.4016 | 0.54577 | met on the schematic |
+| phi2a falls ahead of phi2, every mismatch sample | at least 0.3 | 0.40558 | ns | tt sample 5 | 0.40558 | 0.51829 | met on the schematic |
+| lclk rises ahead of the fall of phi2, every mismatch sample | at least 0.5 | 1.4461 | ns | ff_hot sample 5 | 1.4461 | 2.0398 | met on the schematic |
+| Sigma of the low tap ratio (0.75) against the same ladder's normal tap | at most 0.3 | 0.086621 | % | tt, sigma of 30 samples | 0.086621 | 0.086621 | met on the schematic |
+| Sigma of the high tap ratio (1.5) against the same ladder's normal tap | at most 0.3 | 0.07034 | % | tt, sigma of 30 samples | 0.07034 | 0.07034 | met on the schematic |
+| The margin read of the latency bench, a fuse above every tap, returns pass high | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
-Rows that are not met or not built yet are listed in signoff/pending, with
-their reasons.
+The offset figures of that run, taken from the logs of its 119 samples that
+ran through, are given below in mV. The 3 mV limit holds at every corner,
+and the 1.5 mV stretch is missed at tt, ss_cold and ff_hot_rwcs.
+
+| Corner | Samples | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma |
+|---|---|---|---|---|---|
+| tt | 30 | 0.11 | 0.47 | -1.30 | 1.52 |
+| ss_cold | 29 | 0.43 | 0.55 | -1.21 | 2.07 |
+| ff_hot | 30 | -0.34 | 0.49 | -1.81 | 1.13 |
+| ff_hot_rwcs | 30 | 0.51 | 0.50 | -1.00 | 2.01 |
+
+`signoff run signoff/preamp.toml` on the same clone ends SIGNOFF PASS: DRC
+clean, LVS matched, and the reset-phase margin of the extracted preamplifier
+alone 115.8 degrees at ss_cold (limit 60). Rows that are not met or not
+built yet are listed in signoff/pending, with their reasons.
 
 ## 3 Use
 
@@ -152,4 +183,25 @@ that failed is on the pending list.
 
 ## 6 Run times
 
-RUNTIMES
+The times below were measured in the same clean-clone run, on 8 cores with
+one ngspice thread a run, every bench on the extracted preamplifier. A
+bench's time is that of one run at tt, taken from its run folder.
+
+| Run | Time |
+|---|---|
+| offset, one mismatch sample (operating point and 5 reads of 260 ns) | 210 s mean over 120 samples (180 to 257 s) |
+| margin (8 margin reads back to back, 5.5 us) | 1608 s |
+| taps (15 reads back to back, 4.1 us) | 1281 s |
+| read (4 reads, 2.1 us) | 694 s |
+| latency (single and margin read, 1.9 us) | 629 s |
+| supply (continuous reads, 1.7 us) | 478 s |
+| stability, clockgen, clamp | 92 s, 42 s, 8 s |
+| buffer, latch_offset, clock_phases, tap_ratio, one run | under 10 s each |
+| `signoff run signoff/krimar.toml`, all corners, samples and the planted fault | 4766 s wall |
+| whole `.ci/run` up to the end of that run | 4783 s wall |
+
+The run took 80 minutes against the aim of 30. The offset rows take about
+7 of its 9.7 CPU hours, and the margin bench, 27 minutes for its one run,
+started only after the offset samples. Magic extracts every finger of the
+preamplifier as its own device, which makes one read of the analog path
+about 1.4 times as slow as on the schematic.

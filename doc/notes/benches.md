@@ -121,3 +121,10 @@ ff_hot, 0.7 and 0.9 mV at ff_hot_rwcs.
 - An operating point of the whole analog path with the supply up needs
   source stepping and takes 4 to 7 s, a third of a read, so the offset bench
   takes one for R_ref and starts every read from power-up.
+- In the first sign-off run on the extracted preamplifier, ss_cold sample
+  29 of the offset bench stopped with timestep too small at the cascode
+  node of the bench read source, 19 ns into its fourth read, and the offset
+  row could not be judged. With a largest step of 0.5 ns in place of 1 ns
+  the same sample runs through (-0.3 mV). Without KLU the operating point
+  of that sample fell on a false solution with almost no read current, so
+  KLU stays.

@@ -41,14 +41,14 @@ The table gives every row at every crossing. All figures come from `signoff sim`
 | whole path | read | ff_lv_hot | correct_fraction (4 reads) | 1 | at least 1 | schematic, nominal |
 | whole path | read | ss_rbcs_cold | correct_fraction (4 reads) | 1 | at least 1 | schematic, nominal |
 | whole path | read | ff_rwcs_hot | correct_fraction (4 reads) | 1 | at least 1 | schematic, nominal |
-| preamp | stability | ss_hv_cold | dm, cm, preset phase margin (deg); cm_settle_mv | 115.0, 104.0, 77.9; 1.06 | 60, 60, 60; at most 20 | schematic, nominal |
-| preamp | stability | ff_lv_hot | dm, cm, preset phase margin (deg); cm_settle_mv | 117.3, 108.6, 96.0; 9.28 | 60, 60, 60; at most 20 | schematic, nominal |
-| preamp | stability | ss_rbcs_cold | dm, cm, preset phase margin (deg); cm_settle_mv | 119.0, 100.6, 67.9; 0.02 | 60, 60, 60; at most 20 | schematic, nominal |
-| preamp | stability | ff_rwcs_hot | dm, cm, preset phase margin (deg); cm_settle_mv | 114.4, 107.2, 97.1; 3.16 | 60, 60, 60; at most 20 | schematic, nominal |
+| preamp | stability | ss_hv_cold | dm, cm, preset phase margin (deg); cm_settle_mv | 109.9, 115.1, 82.6; 30.7 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
+| preamp | stability | ff_lv_hot | dm, cm, preset phase margin (deg); cm_settle_mv | 114.3, 111.6, 99.4; 43.1 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
+| preamp | stability | ss_rbcs_cold | dm, cm, preset phase margin (deg); cm_settle_mv | 115.6, 112.1, 72.5; 10.9 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
+| preamp | stability | ff_rwcs_hot | dm, cm, preset phase margin (deg); cm_settle_mv | 110.1, 113.7, 101.3; 70.3 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
 
-Every row holds at every crossing. The clamp's worst crossing is ff_rwcs_hot at 0.258 V, 2 mV under ff_hot_rwcs, where the smaller cap_cmim values let the enable step overshoot a little more. The buffer's worst crossing is ff_lv_hot at 67.1 degrees, 0.9 degrees above ff_hot, and the crossover stays between 9.8 and 18.7 MHz. The clock generator's smallest advance and strobe lead are at ss_hv_cold (0.36 ns and 1.36 ns). Both shrink at the high supply against ss_cold (0.50 ns and 1.98 ns), and both still hold, by 0.06 ns and 0.86 ns. The latch offset sigma follows temperature, 1.4 to 1.5 mV cold and 2.4 to 2.5 mV hot. The preamplifier's smallest margin is that of the common-mode loop in reset (preset), 67.9 degrees at ss_rbcs_cold.
+Every row but cm_settled holds at every crossing. The clamp's worst crossing is ff_rwcs_hot at 0.258 V, 2 mV under ff_hot_rwcs, where the smaller cap_cmim values let the enable step overshoot a little more. The buffer's worst crossing is ff_lv_hot at 67.1 degrees, 0.9 degrees above ff_hot, and the crossover stays between 9.8 and 18.7 MHz. The clock generator's smallest advance and strobe lead are at ss_hv_cold (0.36 ns and 1.36 ns). Both shrink at the high supply against ss_cold (0.50 ns and 1.98 ns), and both still hold, by 0.06 ns and 0.86 ns. The latch offset sigma follows temperature, 1.4 to 1.5 mV cold and 2.4 to 2.5 mV hot. The preamplifier's smallest margin is that of the common-mode loop in reset (preset), 72.5 degrees at ss_rbcs_cold.
 
-The preamplifier's stability bench was being reworked when these runs were made, and its rows above are from the working version that printed all four figures. They must be run again with the final bench.
+The preamplifier rows come from the final stability bench on the extracted preamplifier (`signoff sim crossings/crossings.toml stability`, with the layout key that signoff/krimar.toml also has); the other rows are from the schematic netlists. Every loop margin holds at every crossing. cm_settle_mv misses its 20 mV limit at three crossings, as it does at the sign-off corners on the extracted cell, and that row stands in signoff/pending (preamplifier notes, section 8).
 
 ## 3 Run times
 

@@ -101,6 +101,15 @@ The figures of both benches are listed below.
 
 cm_settle_mv is taken with the reset released 300 ns after power-up, the earliest that the sequencer can end its first SETTLE cycle.
 
+The same bench on the extracted preamplifier (the layout of the layout notes, capacitance only, `signoff sim` of the stability bench with the preamplifier's layout key) gives the figures below. The loop margins hold, and cm_settle_mv misses its 20 mV limit at three corners (section 8).
+
+| Corner | dm_phase_margin_deg | cm_phase_margin_deg | preset_cm_phase_margin_deg | cm_settle_mv |
+|---|---|---|---|---|
+| tt | 111.1 | 113.7 | 84.6 | 33.5 |
+| ss_cold | 115.8 | 113.7 | 73.1 | 14.1 |
+| ff_hot | 110.4 | 111.6 | 100.1 | 58.5 |
+| ff_hot_rwcs | 112.2 | 112.5 | 100.9 | 69.6 |
+
 The supply current at tt splits into 48 uA of tail, 2 uA each in Mbm, the replica and the cascode bias, 3 uA in the xref branch and 2 uA in the oref divider.
 
 After a full-scale read (0.94 V of differential output at tt), the SETTLE reset leaves 0.63 mV at the input of the next read at tt and 0.75 mV at ff_hot_rwcs. That is about 1 % of the full-scale output, against 70 % when one FLUSH cycle followed the saturated read without a reset.
@@ -127,7 +136,14 @@ The table splits the residual sense offset at ss_cold by the block whose devices
 
 The preamplifier sets the figure, and within it the loads and the input and feedback switches, not the summing-node switch or the capacitors, whose charge the CDS and the bottom-plate timing keep out. With the switches mismatched as in the "all switches" row, and the latch driven from the preamplifier outputs through ideal unity buffers (an experiment, not the circuit), the sigma fell from 0.52 to 0.05 mV. The common-mode kickback of the StrongARM (46 to 90 mV on its inputs) lands on the outputs while the latch regenerates, and mismatch in the preamplifier turns part of it into a differential error before the OTA loop can answer. The loads group was not run with the buffers. The trial below points the same way for it.
 
-Two capacitors from the latch inputs to the strobe-driven tail gate (tail_g), which inject a charge opposite to the kickback, were tried with mismatch in the loads group alone. With 15 fF per side the sigma fell from 0.43 to 0.25 mV and the mean moved from +0.19 to -0.18 mV; with 25 fF the sigma was 0.23 mV and the mean -0.60 mV. The change is not taken: the mean moves with the capacitor, and the trial ran at ss_cold only. It points to the next step for the stretch limit, a latch whose common-mode kickback is cancelled or isolated, checked at every corner together with the latch offset and decision time.
+Two capacitors from the latch inputs to the strobe-driven tail gate (tail_g), which inject a charge opposite to the kickback, were tried with mismatch in the loads group alone. With 15 fF per side the sigma fell from 0.43 to 0.25 mV and the mean moved from +0.19 to -0.18 mV; with 25 fF the sigma was 0.23 mV and the mean -0.60 mV. The trial was repeated with 15 fF on the whole path, the extracted preamplifier of the second layout pass and the present offset bench (five reads, 0.2 mV step), with mismatch in every block, on seeds 1 to 6. The table gives the offsets in mV.
+
+| Corner | Without the capacitors | With 15 fF | Mean without, with |
+|---|---|---|---|
+| tt | 0.5, 1.3, 0.1, 0.7, 1.1, 0.5 | 0.5, 0.5, -0.5, 0.1, 1.1, -0.1 | 0.70, 0.27 |
+| ss_cold | 0.5, 1.3, 0.1, 0.9, 1.1, 0.5 | 0.3, 0.7, -0.3, 0.1, 1.1, -0.1 | 0.73, 0.30 |
+
+The capacitors remove about 0.4 mV of the systematic part at both corners and leave the spread about as it was. The latch offset bench with them gave a sigma of 2.27 mV at ff_hot (2.65 mV without) and a mean of -0.42 mV at ss_cold. The change is not taken yet, because it was not run at the fast corners on the whole path or in the read benches. It points to the next step for the stretch limit, a latch whose common-mode kickback is cancelled or isolated, checked at every corner together with the latch offset and decision time.
 
 ## 7 Design failures met
 
@@ -143,7 +159,10 @@ Two capacitors from the latch inputs to the strobe-driven tail gate (tail_g), wh
 
 ## 8 Open items
 
+- cm_settled is missed on the extracted preamplifier (14 to 70 mV against 20 mV) and stands in signoff/pending. The reset leaves the output common mode about 50 mV from the level that the switched-capacitor CMFB settles to once the wiring capacitance of the CMFB network and of the rest of the cell is present, and the CMFB closes that gap with a time constant of about 170 ns (layout notes, section 9). With all wiring capacitance removed from the extracted netlist the figure is 6.1 mV at tt. The preset level in reset or the CMFB capacitor ratio has to change in the schematic.
+- The mean offset on the extracted path was 0.70 to 0.84 mV at tt and ss_cold with the second layout pass, whose phase and reset lines coupled up to 12 fF onto the bias and CMFB nodes. After those lines were moved (layout notes, section 5), the CI run gives a mean of 0.11 mV at tt and 0.41 mV at ss_cold. With no mismatch at all, the earlier bench on the schematic gave 0.07 mV at ss_cold, and part of the difference is the R_ref of the earlier bench, taken from the transient while the preamplifier switched (0.07 to 0.13 mV at tt, bench notes). The rest is not yet traced, and the kickback trial of section 6 moves it.
+
 - A saturated read is not cleared by the CDS cycles alone. When the output saturates in phi2, the island keeps a differential charge error of about 0.3 V, which the OTA cannot absorb through Chold in the next phi1. The error decays only through the Chold precharge, at 0.84 per cycle, whatever the OTA gain, so one FLUSH cycle leaves about 0.7 of a full-scale output. The sequencer therefore holds rst_n low for the SETTLE cycle of every read and margin step, which presets the island before FLUSH. An open fuse followed by an intact one on the low tap read wrong before this change and reads right after it (taps bench at tt).
-- cm_settle_mv is 4 to 18 mV, 2.5 mV under its limit at ff_hot since R4 was widened. xref (100 kOhm source) and oref (146 kOhm source) are still settling when the first reset is released, so Cc is preset a few mV off, and the island common mode recovers at 0.84 per cycle.
+- On the schematic netlist, cm_settle_mv is 4 to 18 mV, 2.5 mV under its limit at ff_hot since R4 was widened. xref (100 kOhm source) and oref (146 kOhm source) are still settling when the first reset is released, so Cc is preset a few mV off, and the island common mode recovers at 0.84 per cycle.
 - The reset-phase differential loop gain is 10 dB, set by Chold against the gate-drain capacitance of the pair.
 - A read after a saturated one starts 0.6 to 0.75 mV off at the input (section 5), which the offset bench does not see, because each of its reads starts from power-up.

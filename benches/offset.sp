@@ -91,11 +91,9 @@ set mid = 0
 set lower_moved = 0
 set upper_moved = 0
 save cmp_q
-* A 0.5 ns step: with 1 ns one ss_cold sample of the extracted path stopped
-* with timestep too small at the read source's cascode node at 19 ns.
 repeat 5
   alter rfuse = $rref * (1 + $mid) / $warmth
-  tran 0.1n 260n 0 0.5n
+  tran 0.1n 260n 0 1n
   let decision = v(cmp_q)[length(v(cmp_q)) - 1]
   echo "read at $rref * (1 + $mid): $&decision"
   if decision > $half

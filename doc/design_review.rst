@@ -192,7 +192,9 @@ it, and the other blocks as schematics with their estimated wire loads.
        pin and its net.
      - Rows reset_phase_margin, cmfb_phase_margin, preset_phase_margin and
        cm_settled on the extracted preamplifier, and
-       preamp_reset_phase_margin of ``signoff/preamp.toml``.
+       preamp_reset_phase_margin of ``signoff/preamp.toml``. The margins
+       hold; cm_settled misses on the extracted cell and stands in
+       signoff/pending.
    * - L2
      - No bench recorded pass or pass_valid, so a slip in the pass logic of
        the synthesised sequencer left every row at 1.
@@ -225,8 +227,14 @@ it, and the other blocks as schematics with their estimated wire loads.
        0.87 mV for extraction.
      - serious
      - Breakdown with mismatch in one block at a time (``make
-       offset-breakdown``), in the preamplifier notes.
-     - Rows offset and offset_stretch on the extracted preamplifier.
+       offset-breakdown``), in the preamplifier notes. It points at the
+       latch kickback acting on the preamplifier's loads and output-side
+       switches. A kickback-cancelling capacitor was tried and is not
+       taken yet.
+     - Rows offset and offset_stretch on the extracted preamplifier: 2.07 mV
+       at ss_cold over the 119 samples that ran, so the 3 mV limit holds and
+       the stretch is missed. One run stalls, so the offset row stands in
+       signoff/pending (bench notes).
    * - L6
      - The strobe_lead row claimed that the latch decides on a closed loop,
        while the latch takes up to 3.3 ns at 1 mV against a lead of 1.46 to

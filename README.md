@@ -68,15 +68,15 @@ later.
 The table below is the specification table that `signoff run
 signoff/krimar.toml` (signoff 1.6c) wrote in `.ci/run` on a clean clone of
 commit ffcdada, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and
-fixed-seed mismatch samples for the rows that have them. The preamplifier is
+fixed-seed mismatch samples for the rows that have them. The bench decks and
+circuits of this landing are those of that commit. The preamplifier is
 drawn, and every bench simulated its extracted netlist (capacitance only).
 The other blocks are schematics with estimated wire loads, and for that
 reason signoff marks every row "on the schematic". That run ended SIGNOFF
-FAIL: ss_cold sample 29 of the offset bench stopped with timestep too small,
-so signoff printed the two offset rows as not measured. The bench has since
-been given a 0.5 ns largest step, with which that sample runs through
-(bench notes), and the run was not repeated. The other failed rows are on
-signoff/pending. The last sixteen rows are the project's own.
+FAIL because of one offset run: ss_cold sample 29 stopped with timestep too
+small, so signoff printed the two offset rows as not measured. The offset
+row is now on signoff/pending with that reason (bench notes), as are the
+other rows that failed. The last sixteen rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -123,8 +123,11 @@ ff_hot, 0.7 and 0.9 mV at ff_hot_rwcs.
   takes one for R_ref and starts every read from power-up.
 - In the first sign-off run on the extracted preamplifier, ss_cold sample
   29 of the offset bench stopped with timestep too small at the cascode
-  node of the bench read source, 19 ns into its fourth read, and the offset
-  row could not be judged. With a largest step of 0.5 ns in place of 1 ns
-  the same sample runs through (-0.3 mV). Without KLU the operating point
-  of that sample fell on a false solution with almost no read current, so
-  KLU stays.
+  node of the bench read source (xi_read.ncas), 19 ns into its fourth read,
+  near the end of the supply ramp, so the offset row could not be judged.
+  With a largest step of 0.5 ns in place of 1 ns that sample ran through
+  (-0.3 mV) and five others gave the same figures as before, but sample 9
+  at ss_cold then stopped the same way, so the step went back to 1 ns.
+  Without KLU the operating point of sample 29 fell on a false solution with
+  almost no read current. The row stands in signoff/pending until the bench
+  powers up without this stall.

@@ -119,7 +119,7 @@ other rows that failed. The last sixteen rows are the project's own.
 
 The offset figures of that run, taken from the logs of its 119 samples that
 ran through, are given below in mV. The 3 mV limit holds at every corner,
-and the 1.5 mV stretch is missed at tt, ss_cold and ff_hot_rwcs.
+and the 1.5 mV stretch is missed at every corner, at tt by 0.02 mV.
 
 | Corner | Samples | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma |
 |---|---|---|---|---|---|

@@ -13,21 +13,9 @@ extra one counts against the share.
 import argparse
 import sys
 
-from .waves import MeasureError, crossings, read_table, run_folder, supply_level, value_at
+from .waves import MeasureError, pulses, read_table, run_folder, supply_level, value_at
 
 COLUMNS = ["data_valid", "data", "expect", "pass_valid", "pass", "expect_pass"]
-
-
-def pulses(time, wave, level):
-    """(rise, middle) of each high pulse; one still high at the end closes there."""
-    rises = crossings(time, wave, level, +1)
-    falls = crossings(time, wave, level, -1)
-    found = []
-    for rise in rises:
-        later = falls[falls > rise]
-        end = later[0] if len(later) else time[-1]
-        found.append((rise, 0.5 * (rise + end)))
-    return found
 
 
 def bit(table, name, when, level):

@@ -12,20 +12,13 @@ one, counts against the share.
 import argparse
 import sys
 
-import numpy as np
-
-from .waves import MeasureError, crossings, read_table, run_folder, supply_level, value_at
+from .waves import MeasureError, pulses, read_table, run_folder, supply_level, value_at
 
 
 def check_reads(table, reads, level, valid="data_valid", bit="data", expect="expect"):
     time = table["time"]
-    rises = crossings(time, table[valid], level, +1)
-    falls = crossings(time, table[valid], level, -1)
     results = []
-    for rise in rises:
-        later = falls[falls > rise]
-        end = later[0] if len(later) else time[-1]
-        middle = 0.5 * (rise + end)
+    for rise, middle in pulses(time, table[valid], level):
         got = value_at(time, table[bit], middle) > level
         wanted = value_at(time, table[expect], middle) > level
         results.append((rise, got, wanted))

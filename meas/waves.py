@@ -75,6 +75,18 @@ def crossings(time, values, level, direction):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def pulses(time, wave, level):
+    """(rise, middle) of each high pulse; one still high at the end closes there."""
+    rises = crossings(time, wave, level, +1)
+    falls = crossings(time, wave, level, -1)
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if len(later) else time[-1]
+        found.append((rise, 0.5 * (rise + end)))
+    return found
+
+
 def value_at(time, values, when):
     if when < time[0] or when > time[-1]:
         raise MeasureError(f"sample time {when:.4g} s is outside the run")

@@ -8,7 +8,11 @@ offset.sp    residual sense offset on the normal tap, by bisection
 .include ../spice/krimar.spice
 
 * Supplies
-vdd    vdd    0 dc {vdd} pwl(0 0 20n {vdd})
+* The read comes long after power-up, so the IP supply is up from the start
+* and the transient begins at the operating point with the legs off. A supply
+* ramp here drove the bench currents into an unpowered path, and one sample
+* stopped with timestep too small at the cascode node of a bench source.
+vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 
 * Bench currents, with ammeters on the read and reference legs
@@ -26,12 +30,13 @@ cp_clamp iclamp 0 0.2p
 cp_bias  ibias  0 0.2p
 
 * Logic through kit inverters (sources carry the complements)
-* One read as the sequencer runs it: power-up, the legs on at 20 ns, the
+* One read as the sequencer runs it: the legs on at 20 ns, the
 * preamplifier in reset until the end of SETTLE at 150 ns, one FLUSH cycle,
 * SENSE from 200 ns, strobe at 250 ns and the decision 10 ns later. cds_en
 * is high from mid-SENSE to mid-CAPTURE, as the sequencer's falling-edge
 * register gives it. The dc value of the leg source turns the legs on for
-* the operating point.
+* the R_ref operating point; each transient starts from its time-zero
+* value, with the legs off.
 vs_clk  s_clk  0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 vs_rst  s_rst  0 pwl(0 {vdd} 150n {vdd} 150.2n 0)
 vs_leg  s_leg  0 dc 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
@@ -57,7 +62,10 @@ xl_cmp l_cmp cmp_q vbench 0 sg13g2_inv_1
 * Fuse
 rfuse fuse 0 4k tc1=3.1e-3
 
-.option method=gear reltol=1e-4 klu
+* reltol = 1e-3, as in the other whole-path benches: on seeds 1 to 8 at tt
+* and ss_cold, 15 of 16 samples gave the same figure as at 1e-4 and one
+* moved by one step of 0.2 mV, in 0.6 of the time.
+.option method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1

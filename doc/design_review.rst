@@ -63,9 +63,9 @@ estimated wire loads, since no block is drawn yet.
      - serious
      - Phases and CMFB run whenever clk runs; cds_en gates only lclk; the
        preamplifier presets its common-mode levels while rst_n is low.
-     - Every whole-path bench starts from power-up and reset and counts its
-       first read; bench ``stability`` prints the common-mode error at the
-       first strobe (cm_settle_mv) at every corner.
+     - The read, taps, latency and supply benches start from power-up and
+       reset and count their first read; bench ``stability`` prints the
+       common-mode error at the first strobe (cm_settle_mv) at every corner.
    * - R6
      - The offset budget assumed an ideal gain, bench mirrors with mismatch,
        and a fuse set from the nominal R_ref: 2.5 to 4.4 mV.
@@ -193,8 +193,9 @@ it, and the other blocks as schematics with their estimated wire loads.
      - Rows reset_phase_margin, cmfb_phase_margin, preset_phase_margin and
        cm_settled on the extracted preamplifier, and
        preamp_reset_phase_margin of ``signoff/preamp.toml``. The margins
-       hold; cm_settled misses on the extracted cell and stands in
-       signoff/pending.
+       hold. cm_settled missed on the extracted cell until the oref divider
+       was made stiffer (preamplifier notes, design failures); it now holds
+       at every corner and crossing.
    * - L2
      - No bench recorded pass or pass_valid, so a slip in the pass logic of
        the synthesised sequencer left every row at 1.

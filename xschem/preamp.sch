@@ -82,44 +82,45 @@ C {lab_pin.sym} 670 180 0 1 {name=l35 lab=tx}
 C {lab_pin.sym} 670 150 0 1 {name=l36 lab=tx}
 T {Mpx runs at the pair current density, so the} 160 200 0 0 0.15 0.15 {}
 T {tail keeps the drop across Rx at every corner} 160 215 0 0 0.15 0.15 {}
-T {output reference oref = 5/12 vdd, 2 uA} 200 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=Ro1 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {output reference oref = 5/12 vdd, 16 uA} 200 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=Ro1 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 200 430 0 1 {name=l38 lab=vo1}
-C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=Ro2 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=Ro2 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 370 0 1 {name=l39 lab=vo1}
 C {lab_pin.sym} 300 430 0 1 {name=l40 lab=vo2}
-C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Ro3 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=Ro3 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 370 0 1 {name=l41 lab=vo2}
 C {lab_pin.sym} 400 430 0 1 {name=l42 lab=vo3}
-C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=Ro4 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=Ro4 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 370 0 1 {name=l43 lab=vo3}
 C {lab_pin.sym} 500 430 0 1 {name=l44 lab=vo4}
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=Ro5 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=Ro5 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 1 {name=l45 lab=vo4}
 C {lab_pin.sym} 600 430 0 1 {name=l46 lab=vo5}
-C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=Ro6 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 400 0 0 {name=Ro6 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 370 0 1 {name=l47 lab=vo5}
 C {lab_pin.sym} 700 430 0 1 {name=l48 lab=vo6}
-C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Ro7 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=Ro7 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 1 {name=l49 lab=vo6}
 C {lab_pin.sym} 800 430 0 1 {name=l50 lab=oref}
-C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=Ro8 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=Ro8 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 370 0 1 {name=l51 lab=oref}
 C {lab_pin.sym} 900 430 0 1 {name=l52 lab=vo8}
-C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=Ro9 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 400 0 0 {name=Ro9 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 370 0 1 {name=l53 lab=vo8}
 C {lab_pin.sym} 1000 430 0 1 {name=l54 lab=vo9}
-C {sg13g2_pr/rppd.sym} 1100 400 0 0 {name=Ro10 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 400 0 0 {name=Ro10 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 370 0 1 {name=l55 lab=vo9}
 C {lab_pin.sym} 1100 430 0 1 {name=l56 lab=vo10}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Ro11 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=Ro11 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 370 0 1 {name=l57 lab=vo10}
 C {lab_pin.sym} 1200 430 0 1 {name=l58 lab=vo11}
-C {sg13g2_pr/rppd.sym} 1300 400 0 0 {name=Ro12 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 400 0 0 {name=Ro12 w=0.5u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 370 0 1 {name=l59 lab=vo11}
 C {lab_pin.sym} 1300 430 0 1 {name=l60 lab=vss}
-T {drives capacitors only, so it can be high impedance} 160 450 0 0 0.15 0.15 {}
+T {drives capacitors only, but recharges the Cs and C2 plates every cycle} 160 450 0 0 0.15 0.15 {}
+T {and must settle before the first reset ends: 18 kOhm source} 160 465 0 0 0.15 0.15 {}
 T {replica half at 1/12, sets vbias} 1600 -180 0 0 0.25 0.25 {}
 C {sym/pmos.sym} 1600 -100 0 0 {name=Mtr model=sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=l61 lab=tailr}

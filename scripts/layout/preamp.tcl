@@ -308,9 +308,11 @@ for {set row 0} {$row < $row_count} {incr row} {
     set band_nets(strip,$row) [band_order $strip_nets top]
 }
 
-# Capacitor unit and resistor unit
+# Capacitor unit and resistor units: 50 kOhm bars for the bias resistors,
+# 6.25 kOhm bars for the oref divider
 set unit_cell [kit_cell cap_cmim w 4.03 l 4.03]
 set resistor [kit_cell rppd w 0.5 l 96 bar 0 guard 0]
+set divider_unit [kit_cell rppd w 0.5 l 12 bar 0 guard 0]
 
 # Capacitor band nets, from the array and side columns
 set band_nets(caps) [band_order {
@@ -571,20 +573,29 @@ foreach {side half} {-1 p 1 n} {
 # Resistors
 # ------------------------------------------------------------------------------
 
-# Sixteen straight 50 kOhm units stand in the left trunk field, from the right:
-# Rx1 Rx2 Rc1 Rc2 Ro1 .. Ro12. The chain ends are at the bottom and the joints
-# alternate between the two ends, so oref is taken from the top.
+# Sixteen straight units stand in the left trunk field, from the right: the
+# 50 kOhm bars Rx1 Rx2 Rc1 Rc2, then the 6.25 kOhm bars Ro1 .. Ro12. The chain
+# ends are at the bottom and the joints alternate between the two ends, so
+# oref is taken from the top of the short bars.
 set resistor_end [lindex [dict get [lindex $resistor 1] R1] 1]
 set resistor_top [expr {$resistor_bottom + 2 * $resistor_end}]
+set divider_end [lindex [dict get [lindex $divider_unit 1] R1] 1]
+set divider_top [expr {$resistor_bottom + 2 * $divider_end}]
 proc resistor_x {bar} {
     global trunk_start resistor_pitch
     return [expr {-$trunk_start - 0.4 - $bar * $resistor_pitch}]
 }
-for {set bar 0} {$bar < 16} {incr bar} {
+for {set bar 0} {$bar < 4} {incr bar} {
     put [lindex $resistor 0] [resistor_x $bar] [expr {$resistor_bottom + $resistor_end}]
 }
-foreach bar {0 2 4 6 8 10 12 14} {
+for {set bar 4} {$bar < 16} {incr bar} {
+    put [lindex $divider_unit 0] [resistor_x $bar] [expr {$resistor_bottom + $divider_end}]
+}
+foreach bar {0 2} {
     hwire metal2 $resistor_top [resistor_x $bar] [resistor_x [expr {$bar + 1}]] 0.40
+}
+foreach bar {4 6 8 10 12 14} {
+    hwire metal2 $divider_top [resistor_x $bar] [resistor_x [expr {$bar + 1}]] 0.40
 }
 foreach bar {5 7 9 11 13} {
     hwire metal2 $resistor_bottom [resistor_x $bar] [resistor_x [expr {$bar + 1}]] 0.40
@@ -716,7 +727,7 @@ for {set row 0} {$row < $row_count} {incr row} {
 }
 set x [resistor_x 10]
 set tx [dict get $trunk_x oref]
-vwire metal2 $x $resistor_top $oref_y 0.30
+vwire metal2 $x $divider_top $oref_y 0.30
 hwire metal2 $oref_y [expr {min($x, $tx) - 0.15}] [expr {max($x, $tx) + 0.15}] 0.30
 via via2 $tx $oref_y
 via via3 $tx $oref_y

@@ -13,16 +13,17 @@ PORTS = [('iopin', 'vdd'), ('iopin', 'vss'), ('iopin', 'ibias'), ('ipin', 'rst_n
          ('iopin', 'rst_cmfb')]
 PAIR_L, CASCODE_L, LOAD_L = 0.5, 0.5, 1
 UNIT_CAP = dict(w=4.03, l=4.03)
-UNIT_RESISTOR = dict(w=0.5, l=96)
+UNIT_RESISTOR = dict(w=0.5, l=96)       # 50 kOhm bias resistors
+DIVIDER_RESISTOR = dict(w=0.5, l=12)   # 6.25 kOhm: oref settles within the first SETTLE
 
 
 def cap(sheet, name, x, y, top, bottom):
     sheet.device('cap_cmim', name, x, y, '%s %s' % (top, bottom), **UNIT_CAP)
 
 
-def chain(sheet, prefix, x, y, nets):
+def chain(sheet, prefix, x, y, nets, unit=UNIT_RESISTOR):
     for index, (upper, lower) in enumerate(zip(nets, nets[1:])):
-        sheet.device('rppd', '%s%d' % (prefix, index + 1), x + 100 * index, y, '%s %s' % (upper, lower), **UNIT_RESISTOR)
+        sheet.device('rppd', '%s%d' % (prefix, index + 1), x + 100 * index, y, '%s %s' % (upper, lower), **unit)
 
 
 def bias(sheet, x, y):
@@ -45,11 +46,12 @@ def bias(sheet, x, y):
     sheet.note(x - 40, y + 300, 'Mpx runs at the pair current density, so the')
     sheet.note(x - 40, y + 315, 'tail keeps the drop across Rx at every corner')
 
-    sheet.heading(x, y + 420, 'output reference oref = 5/12 vdd, 2 uA')
+    sheet.heading(x, y + 420, 'output reference oref = 5/12 vdd, 16 uA')
     taps = ['vo%d' % index for index in range(1, 12)]
     taps[6] = 'oref'
-    chain(sheet, 'Ro', x, y + 500, ['vdd'] + taps + ['vss'])
-    sheet.note(x - 40, y + 550, 'drives capacitors only, so it can be high impedance')
+    chain(sheet, 'Ro', x, y + 500, ['vdd'] + taps + ['vss'], DIVIDER_RESISTOR)
+    sheet.note(x - 40, y + 550, 'drives capacitors only, but recharges the Cs and C2 plates every cycle')
+    sheet.note(x - 40, y + 565, 'and must settle before the first reset ends: 18 kOhm source')
 
 
 def replica(sheet, x, y):

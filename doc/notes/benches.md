@@ -44,15 +44,17 @@ from the tap. In a transient, R_ref computed from the same nodes moves by a
 few tenths of a percent with the sampling switches, so a value read there
 depends on the instant.
 
-Each read is one transient from power-up, as the sequencer runs a read, with
-the times below. The leg source carries a dc value that turns the legs on
-for the operating point, and the transient starts from its value at 0.
+Each read is one transient, as the sequencer runs a read long after
+power-up, with the times below. The leg source carries a dc value that
+turns the legs on for the R_ref operating point, and each transient starts
+from the operating point at the time-zero values of its sources: supply up,
+legs off, preamplifier in reset.
 
 | Time (ns) | Event |
 |---|---|
-| 0 to 20 | the IP supply ramps up, legs off, preamplifier in reset |
+| 0 | operating point, legs off, preamplifier in reset |
 | 20 | legs on (leg_en rises) |
-| 100 to 150 | SETTLE, amp_rst_n low since power-up, released at 150 ns |
+| 100 to 150 | SETTLE, amp_rst_n low from the start, released at 150 ns |
 | 150 to 200 | FLUSH |
 | 200 to 250 | SENSE, cds_en rises at 225 ns |
 | 250 | strobe (lclk rises) |
@@ -66,8 +68,8 @@ The bisection spans plus and minus 3.2 mV at the fuse node around R_ref, in
 five reads, which leaves a final step of 0.2 mV. The figure is the middle of
 the last interval. When the interval still touches either end of the span
 after five reads, the trip point lies outside it, and the bench prints an
-ngspice error and no figure, so the run is voided. The bench keeps
-reltol = 1e-4, and uses KLU.
+ngspice error and no figure, so the run is voided. The bench uses
+reltol = 1e-3 and KLU, as the other whole-path benches do.
 
 The bench it replaced took R_ref in the transient at the end of FLUSH, spent
 its first read on a nominal 4 kOhm fuse to find it, and bisected plus and
@@ -109,8 +111,13 @@ ff_hot, 0.7 and 0.9 mV at ff_hot_rwcs.
   ramp before it.
 - The read deck (schematic netlists, tt, `signoff sim`) took 590 s of CPU for 2.1 us at reltol = 1e-4 with SPARSE.
   With gear integration, reltol = 1e-3 and KLU it takes about 300 s. The
-  offset bench, whose decision is a few mV at the latch input, keeps
-  reltol = 1e-4.
+  offset bench, whose decision is a few mV at the latch input, kept
+  reltol = 1e-4 until it was compared on the extracted preamplifier
+  (seeds 1 to 8 at tt and ss_cold, `signoff sim` and copies of its decks
+  with the deck's reltol at 1e-3): 15 of the 16 samples gave the same
+  figure, ss_cold sample 1 gave 0.7 mV against 0.5 mV, one step of the
+  bisection, and a sample took 55 to 90 s against 100 to 140 s with the
+  same load on the machine. The bench now uses reltol = 1e-3.
 - A value echoed after `tran` was taken from the transient plot and was not
   found. R_ref is now echoed right after the operating point that makes it.
 - The first rewrite of the stability bench, which breaks the loops at the
@@ -128,6 +135,14 @@ ff_hot, 0.7 and 0.9 mV at ff_hot_rwcs.
   With a largest step of 0.5 ns in place of 1 ns that sample ran through
   (-0.3 mV) and five others gave the same figures as before, but sample 9
   at ss_cold then stopped the same way, so the step went back to 1 ns.
+  The cause was the supply ramp: each transient began at an operating point
+  with the IP supply at 0 V and the bench currents, on their own supply,
+  forced into the unpowered path; the cascode gate of a bench source, a
+  node of a few fF held by a weak diode at ss_cold (0.08 V above ground),
+  was kicked as the leg pin swung at the end of the ramp. A read comes long
+  after power-up, so the IP supply is now up from the start and each read
+  begins at the operating point with the legs off. Sample 29 at ss_cold then
+  runs through and gives -0.3 mV, the figure of the 0.5 ns run.
   Without KLU the operating point of sample 29 fell on a false solution with
   almost no read current. The row stands in signoff/pending until the bench
   powers up without this stall.

@@ -41,14 +41,14 @@ The table gives every row at every crossing. All figures come from `signoff sim`
 | whole path | read | ff_lv_hot | correct_fraction (4 reads) | 1 | at least 1 | schematic, nominal |
 | whole path | read | ss_rbcs_cold | correct_fraction (4 reads) | 1 | at least 1 | schematic, nominal |
 | whole path | read | ff_rwcs_hot | correct_fraction (4 reads) | 1 | at least 1 | schematic, nominal |
-| preamp | stability | ss_hv_cold | dm, cm, preset phase margin (deg); cm_settle_mv | 109.9, 115.1, 82.6; 30.7 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
-| preamp | stability | ff_lv_hot | dm, cm, preset phase margin (deg); cm_settle_mv | 114.3, 111.6, 99.4; 43.1 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
-| preamp | stability | ss_rbcs_cold | dm, cm, preset phase margin (deg); cm_settle_mv | 115.6, 112.1, 72.5; 10.9 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
-| preamp | stability | ff_rwcs_hot | dm, cm, preset phase margin (deg); cm_settle_mv | 110.1, 113.7, 101.3; 70.3 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
+| preamp | stability | ss_hv_cold | dm, cm, preset phase margin (deg); cm_settle_mv | 110.0, 108.7, 83.3; 0.23 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
+| preamp | stability | ff_lv_hot | dm, cm, preset phase margin (deg); cm_settle_mv | 114.5, 110.0, 100.5; 5.87 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
+| preamp | stability | ss_rbcs_cold | dm, cm, preset phase margin (deg); cm_settle_mv | 115.8, 106.5, 73.2; 0.73 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
+| preamp | stability | ff_rwcs_hot | dm, cm, preset phase margin (deg); cm_settle_mv | 110.3, 109.4, 102.3; 8.68 | 60, 60, 60; at most 20 | extracted preamplifier, nominal |
 
-Every row but cm_settled holds at every crossing. The clamp's worst crossing is ff_rwcs_hot at 0.258 V, 2 mV under ff_hot_rwcs, where the smaller cap_cmim values let the enable step overshoot a little more. The buffer's worst crossing is ff_lv_hot at 67.1 degrees, 0.9 degrees above ff_hot, and the crossover stays between 9.8 and 18.7 MHz. The clock generator's smallest advance and strobe lead are at ss_hv_cold (0.36 ns and 1.36 ns). Both shrink at the high supply against ss_cold (0.50 ns and 1.98 ns), and both still hold, by 0.06 ns and 0.86 ns. The latch offset sigma follows temperature, 1.4 to 1.5 mV cold and 2.4 to 2.5 mV hot. The preamplifier's smallest margin is that of the common-mode loop in reset (preset), 72.5 degrees at ss_rbcs_cold.
+Every row holds at every crossing. The clamp's worst crossing is ff_rwcs_hot at 0.258 V, 2 mV under ff_hot_rwcs, where the smaller cap_cmim values let the enable step overshoot a little more. The buffer's worst crossing is ff_lv_hot at 67.1 degrees, 0.9 degrees above ff_hot, and the crossover stays between 9.8 and 18.7 MHz. The clock generator's smallest advance and strobe lead are at ss_hv_cold (0.36 ns and 1.36 ns). Both shrink at the high supply against ss_cold (0.50 ns and 1.98 ns), and both still hold, by 0.06 ns and 0.86 ns. The latch offset sigma follows temperature, 1.4 to 1.5 mV cold and 2.4 to 2.5 mV hot. The preamplifier's smallest margin is that of the common-mode loop in reset (preset), 73.2 degrees at ss_rbcs_cold.
 
-The preamplifier rows come from the final stability bench on the extracted preamplifier (`signoff sim crossings/crossings.toml stability`, with the layout key that signoff/krimar.toml also has); the other rows are from the schematic netlists. Every loop margin holds at every crossing. cm_settle_mv misses its 20 mV limit at three crossings, as it does at the sign-off corners on the extracted cell, and that row stands in signoff/pending (preamplifier notes, section 8).
+The preamplifier rows come from the final stability bench on the extracted preamplifier (`signoff sim crossings/crossings.toml stability`, with the layout key that signoff/krimar.toml also has); the other rows are from the schematic netlists. Every loop margin holds at every crossing, and cm_settle_mv is 0.23 to 8.68 mV against 20 mV. These rows were run again after the oref divider of the preamplifier went to 6.25 kOhm units (preamplifier notes, section 7); at the earlier divider cm_settle_mv missed at three crossings (30.7 to 70.3 mV). The other rows of the table ran with the earlier divider.
 
 ## 3 Run times
 

@@ -10,7 +10,7 @@ The cell measures 105.5 um x 149.9 um (15,848 um² by signoff's figure). All dev
 
 ## 2 Floorplan
 
-The capacitor array is placed at the top, the transistors in six rows below it, and the sixteen 50 kOhm rppd units stand upright at the left edge. The rows are listed below from the top.
+The capacitor array is placed at the top, the transistors in six rows below it, and the sixteen rppd units stand upright at the left edge: four 50 kOhm bars (0.5u/96u) of the bias and twelve 6.25 kOhm bars (0.5u/12u) of the oref divider. The rows are listed below from the top.
 
 | Row | Devices |
 |---|---|
@@ -78,14 +78,14 @@ Every phase line now couples onto xp and xn within 0.001 fF of each other, and e
 
 The phase lines (phi1, phi1a, phi2, phi2a and their complements) and the reset lines (rst, rst_d_n, rst_n) are grouped in each band next to the row that they serve, between two Metal3 shield tracks on vss. The shields span the whole band and join the vss trunk. cmfb takes the track nearest its row, beyond the shield, so that no other high-impedance net lies beside it in the band. The other nets keep the order of section 4, away from the row, so that the far ends of two neighbouring bands carry no switching line. Each band that holds a switching line is 1.1 um higher for its two shields.
 
-The table below gives the largest coupling of any switching line onto each high-impedance node. The capacitors of build/extracted/preamp.spice are summed per pair of nets by `make layout-coupling` (signoff extract, then scripts/layout/coupling.py with --nodes and --lines), which also prints the worst figure as worst_line_fF. The first columns are the same count on the extraction of the layout before the shields, the last ones the layout of section 6. The limits are 0.3 fF for the CMFB nets (cmfb, cc_cmfb, rst_cmfb) and 0.5 fF for the others.
+The table below gives the largest coupling of any switching line onto each high-impedance node. The capacitors of build/extracted/preamp.spice are summed per pair of nets by `make layout-coupling` (signoff extract, then scripts/layout/coupling.py with --nodes and --lines), which also prints the worst figure as worst_line_fF. The first columns are the same count on the extraction of the layout before the shields, the last ones the layout of section 6 with the short oref divider bars, whose longer tap wire raised the figure of oref from 0.190 fF (rst) to 0.365 fF (rst_d_n). The limits are 0.3 fF for the CMFB nets (cmfb, cc_cmfb, rst_cmfb) and 0.5 fF for the others.
 
 | Node | Before, line | Before (fF) | Now, line | Now (fF) |
 |---|---|---|---|---|
 | cmfb | phi1a | 10.976 | rst | 0.092 |
 | cc_cmfb | none | 0 | none | 0 |
 | rst_cmfb | rst | 4.337 | rst | 0.042 |
-| oref | rst_d_n | 1.451 | rst | 0.190 |
+| oref | rst_d_n | 1.451 | rst_d_n | 0.365 |
 | xref | rst | 7.247 | phi2a | 0.220 |
 | vbias | rst | 10.956 | rst | 0.202 |
 | vcasc | rst_d_n | 0.463 | rst | 0.122 |
@@ -148,21 +148,12 @@ Every NMOS has its own guard ring, so LU.b is met with a wide margin. The 0.37 u
 - Long summing runs. The summing-node tracks ran out to trunks at the cell edge, which cost about 4.5 fF of wiring on each node. Moving the trunks inside the rows brought the totals from 38.3 fF and 37.2 fF to 33.7 fF and 33.0 fF.
 - Phase line longer on one side. The phi1a track runs out to its trunk on the left only. With the summing trunks inside the rows, the extraction gave 0.155 fF of phi1a on xp against 0.046 fF on xn. Shared tracks within the height of the summing trunks are now drawn symmetric about the middle, which brought both to 0.046 fF.
 - Taps of one half deeper. Pairs nested about the middle of a band put every p-half track below its n-half image, so the p stubs ran further beside the xn trunk than the n stubs beside the xp trunk, and the hold outputs differed by 0.19 fF. Pairs now sit side by side.
-- Phase line beside the CMFB gate. The gate band of row 5 held cmfb directly beside phi1a, and Magic extracted 11.0 fF between them. cmfb floats in phi1 with about 50 fF, so every phi1a edge moved it by well over 100 mV, and cm_settled on the extracted cell reached 23.3 mV at tt and 38.7 mV at ss_cold (5.6 mV and 4.3 mV on the schematic). The same banding put rst beside vbias (11.0 fF), pbias (12.1 fF), xref (7.2 fF) and rst_cmfb (4.3 fF). The switching lines now lie between vss shields next to their rows (section 5), and no switching line couples more than 0.41 fF onto any high-impedance node, or more than 0.1 fF onto the CMFB nets. cm_settled is still missed on the extracted cell, and by more than before at three corners (section 9).
+- Phase line beside the CMFB gate. The gate band of row 5 held cmfb directly beside phi1a, and Magic extracted 11.0 fF between them. cmfb floats in phi1 with about 50 fF, so every phi1a edge moved it by well over 100 mV, and cm_settled on the extracted cell reached 23.3 mV at tt and 38.7 mV at ss_cold (5.6 mV and 4.3 mV on the schematic). The same banding put rst beside vbias (11.0 fF), pbias (12.1 fF), xref (7.2 fF) and rst_cmfb (4.3 fF). The switching lines now lie between vss shields next to their rows (section 5), and no switching line couples more than 0.41 fF onto any high-impedance node, or more than 0.1 fF onto the CMFB nets. cm_settled was then still missed on the extracted cell, by more than before at three corners (next item).
+- Output common mode at the first strobe. With the first shields in place, cm_settled missed on the extracted cell: 33.5, 14.1, 58.5 and 69.6 mV at tt, ss_cold, ff_hot and ff_hot_rwcs against 20 mV (before the shields 23.3, 38.7, 0.2 and 6.6 mV). The cause was the 146 kOhm oref divider, which had not settled when the first reset ended and dipped at the release (preamplifier notes, section 7), not a single coupling capacitor. With the divider in 6.25 kOhm units the figures are 0.96, 0.06, 6.6 and 8.6 mV.
 
 ## 9 Open items
 
-- Only the stability bench has been run on the extracted netlist. The residual sense offset, the closed-loop gain and the memory of the last output have not been run on it.
-- cm_settled (at most 20 mV) is missed on the extracted cell. The table below gives the stability bench on the extracted netlist, run by `signoff sim` with the models configuration and the preamp layout key, before the shields (first layout) and at the state of this note.
-
-| Corner | cm_settle_mv before | cm_settle_mv now | DM margin now (deg) | CM margin now (deg) | Preset margin now (deg) |
-|---|---|---|---|---|---|
-| tt | 23.34 | 33.54 | 111.1 | 113.7 | 84.6 |
-| ss_cold | 38.71 | 14.14 | 115.8 | 113.7 | 73.1 |
-| ff_hot | 0.23 | 58.46 | 110.4 | 111.6 | 100.1 |
-| ff_hot_rwcs | 6.63 | 69.61 | 112.2 | 112.5 | 100.9 |
-
-  At tt the output common mode is 0.470 V at the first strobe (400 ns) and 0.503 V at 750 ns, still rising with a time constant of about 170 ns, while cmfb stays at 0.309 V. The common mode that the reset leaves behind is therefore about 50 mV below the level where the switched-capacitor CMFB settles, and the loop closes that gap over several cycles. In the first layout the 4.3 fF from rst onto rst_cmfb and the 11.0 fF from phi1a onto cmfb moved both levels, and at tt, ff_hot and ff_hot_rwcs they happened to bring them closer. In runs of the start-up part of the bench at tt on copies of the present extracted netlist, adding back the 4.3 fF from rst gave 11.8 mV and adding back the phi1a capacitor gave 5.1 mV, while cutting the 37 fF from cmfb to vss to 13.7 fF, or removing every wiring capacitor of the Cs plates, of cp and cn, or of cc_cmfb and rst_cmfb, left 24 mV to 33 mV. With every wiring capacitor removed the same run gives 6.1 mV (5.6 mV on the schematic). Keeping only the wiring of the CMFB network (cmfb, cc_cmfb, rst_cmfb, cp, cn and the Cs plates) gives 10.3 mV, and keeping only the rest gives 20.1 mV, so the gap grows with the wiring as a whole and comes from no single capacitor. Closing it needs a change of the preset or of the CMFB in the schematic.
+- The closed-loop gain and the memory of the last output (preamp_dev) have not been run on the extracted netlist; the residual sense offset and every whole-path bench run on it in CI.
 - C2p and C2n are off the array centre, so a linear gradient of the MIM capacitance changes the C2 to C1 ratio of the two halves in opposite directions.
 - The summing nodes carry 33.3 fF and 33.0 fF of wiring against the 4 fF estimate of the schematic, of which 6.9 fF lies between them.
 - The shared tracks drawn symmetric about the middle widen the cell by 2.5 um on the right.

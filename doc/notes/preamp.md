@@ -57,7 +57,7 @@ Every transistor of the OTA and its bias is drawn in 2 um fingers, at 1 uA a fin
 - Bottom loads: M3, M4 (12u/1u) on vbias and M5, M6 (12u/1u) on the CMFB node share the current equally. L = 1u is enough below a cascode and halves the gate capacitance that the bias has to charge at power-up.
 - vbias comes from a replica half at 1/12 (Mtr, Mpr, Mcr, Mnr). Mpr has its gate on xref, so the replica tail sits at the drain voltage of the OTA tail, and Mnr is a cascoded diode, so it sits at the drain voltage of the bottom loads.
 - xref = vdd - 3 uA x Rx - Vsg(Mpx), with Rx = 100 kOhm and Mpx at the pair's current density. The tail then keeps the drop across Rx (0.30 V at tt) at every corner, while xref follows the PMOS threshold (0.26 V at ss_cold, 0.60 V at ff_hot).
-- oref = 5/12 vdd from twelve 50 kOhm rppd units (2 uA at 1.2 V). It drives capacitors only. At 1.08 V it is 0.45 V, and benches/strongarm_dev.sp at that input common mode and ss_cold resolves 0.2 mV with a delay of 3.3 ns at 1 mV.
+- oref = 5/12 vdd from twelve 6.25 kOhm rppd units (16 uA at 1.2 V, an 18 kOhm source). It drives capacitors only, but every phi1 recharges the C2 and Cs plates from it, and while the reset holds the outputs at the CMFB gate level those plates swing by 0.2 to 0.35 V, so the source has to be stiff enough for oref to settle within the first SETTLE (section 7). At 1.08 V it is 0.45 V, and benches/strongarm_dev.sp at that input common mode and ss_cold resolves 0.2 mV with a delay of 3.3 ns at 1 mV.
 - CMFB: one 25 fF unit of Cc per side from the Cc node to the CMFB node, and two units of Cs per side, refreshed to oref and vbias in phi1 and placed across Cc in phi2.
 - Switches: 1u/0.13u NMOS for the inputs and the phi1a summing-node switch (a pole near 1 GHz with the 42 fF seen through Chold), 0.5u/0.13u for the reference, precharge and CMFB switches, and an NMOS plus PMOS pair on phi2 for C2 to the output.
 - Reset: rst_n low ties the summing nodes and the Chold plates to xref, shorts the outputs onto the CMFB gate (R4, 2u/0.13u, and R5), and swaps Cc from the output to oref (R6, R2). The OTA then balances itself in a diode loop, no OTA current flows into a reference, and Cc is preset to oref minus the CMFB voltage that balances the OTA. The second reset inverter delays the reconnection of Cc, so the diode opens first.
@@ -84,7 +84,7 @@ The load stack keeps 0.25 V above the sum of the two vdsat values. The bottom lo
 
 ## 5 Results
 
-The loop margins and cm_settle_mv are from benches/stability.sp, and the rest from benches/preamp_dev.sp (`make preamp-dev`), both run on the schematic netlist after its wire estimates were removed for the layout, with R4 at 2u. No figure here is from the extracted layout yet.
+The loop margins and cm_settle_mv of the first table are from benches/stability.sp (`signoff sim signoff/krimar.toml stability --schematic`), and the rest from benches/preamp_dev.sp (`make preamp-dev`), both run on the schematic netlist without wire estimates, with R4 at 2u and the oref divider of 6.25 kOhm units. The second table is the extracted cell.
 
 The stability bench breaks each loop with Tian's method at a loop-break port: the differential loop between hold_outp, hold_outn and the outputs, the CMFB loop between cc_cmfb and cmfb with the switches in their phi1 state, and the preset loop between rst_cmfb and cmfb with rst_n low. It probes only ports and the labelled nets xref, oref, vbias, hp and hn, so the extracted cell runs in it unchanged. In the phi1 state the summing nodes and the CMFB node get DC paths through 1 MH inductors for the operating point, and each DC drive reads and feeds its loop on the two sides of the probe, so the probe breaks it as well. In the preset loop the reset switches set those nodes, and the DC paths are open.
 
@@ -94,23 +94,25 @@ The figures of both benches are listed below.
 
 | Corner | OTA DC gain | Closed-loop gain | dm_phase_margin_deg | cm_phase_margin_deg | preset_cm_phase_margin_deg | cm_settle_mv | residue_mv | Output and summing-node CM (V) | Supply current (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 61.0 | 15.74 | 115.2 | 105.6 | 79.8 | 5.6 | 0.63 | 0.508, 0.443 | 59.1 |
-| ss_cold | 54.8 | 15.52 | 120.4 | 97.6 | 69.1 | 4.3 | 0.65 | 0.463, 0.260 | 51.3 |
-| ff_hot | 66.2 | 15.72 | 113.9 | 108.0 | 96.5 | 17.5 | 0.68 | 0.552, 0.666 | 66.3 |
-| ff_hot_rwcs | 57.7 | 15.79 | 115.5 | 108.8 | 96.2 | 12.5 | 0.75 | 0.554, 0.600 | 66.2 |
+| tt | 61.0 | 15.72 | 115.3 | 102.2 | 180 (no convergence, see below) | 13.3 | 0.61 | 0.498, 0.441 | 73.2 |
+| ss_cold | 54.8 | 15.51 | 120.4 | 95.5 | 70.1 | 3.0 | 0.63 | 0.450, 0.258 | 62.9 |
+| ff_hot | 66.2 | 15.71 | 113.9 | 105.1 | 98.3 | 25.8 | 0.66 | 0.543, 0.665 | 83.0 |
+| ff_hot_rwcs | 57.7 | 15.76 | 115.5 | 105.4 | 97.8 | 26.4 | 0.72 | 0.542, 0.598 | 80.0 |
 
 cm_settle_mv is taken with the reset released 300 ns after power-up, the earliest that the sequencer can end its first SETTLE cycle.
 
-The same bench on the extracted preamplifier (the layout of the layout notes, capacitance only, `signoff sim` of the stability bench with the preamplifier's layout key) gives the figures below. The loop margins hold, and cm_settle_mv misses its 20 mV limit at three corners (section 8).
+The same bench on the extracted preamplifier (the layout of the layout notes, capacitance only, `signoff sim signoff/krimar.toml stability` at the four corners, which simulates the preamplifier's layout key) gives the figures below, with the oref divider of 6.25 kOhm units (section 7). The loop margins hold, and cm_settle_mv meets its 20 mV limit at every corner.
 
 | Corner | dm_phase_margin_deg | cm_phase_margin_deg | preset_cm_phase_margin_deg | cm_settle_mv |
 |---|---|---|---|---|
-| tt | 111.1 | 113.7 | 84.6 | 33.5 |
-| ss_cold | 115.8 | 113.7 | 73.1 | 14.1 |
-| ff_hot | 110.4 | 111.6 | 100.1 | 58.5 |
-| ff_hot_rwcs | 112.2 | 112.5 | 100.9 | 69.6 |
+| tt | 111.3 | 108.8 | 85.5 | 0.96 |
+| ss_cold | 116.0 | 107.0 | 73.8 | 0.06 |
+| ff_hot | 110.5 | 109.7 | 101.2 | 6.62 |
+| ff_hot_rwcs | 112.4 | 109.8 | 101.8 | 8.64 |
 
-The supply current at tt splits into 48 uA of tail, 2 uA each in Mbm, the replica and the cascode bias, 3 uA in the xref branch and 2 uA in the oref divider.
+On the schematic netlist with the same divider, which has no wiring capacitance, the same bench gives cm_settle_mv of 13.3, 3.0, 25.8 and 26.4 mV at tt, ss_cold, ff_hot and ff_hot_rwcs. There the release of the reset kicks cmfb down by about 0.14 V through Cc, and the output common mode overshoots to 0.71 V at ff_hot before the CMFB pulls it back; the wiring capacitance of the drawn cell damps that step. At tt the operating point of the preset state does not converge on the schematic netlist without ngspice's transient operating point, and its loop then reads under one at every frequency (180 degrees). The rows are judged on the extracted cell, which is what the IP uses; these two schematic results are open items (section 8).
+
+The supply current at tt splits into 48 uA of tail, 2 uA each in Mbm, the replica and the cascode bias, 3 uA in the xref branch and 16 uA in the oref divider.
 
 After a full-scale read (0.94 V of differential output at tt), the SETTLE reset leaves 0.63 mV at the input of the next read at tt and 0.75 mV at ff_hot_rwcs. That is about 1 % of the full-scale output, against 70 % when one FLUSH cycle followed the saturated read without a reset.
 
@@ -157,12 +159,14 @@ The capacitors remove about 0.4 mV of the systematic part at both corners and le
 - Timestep too small at ff_hot_rwcs in the same transient (node xref, at a phase edge during reset), after the junction areas of Mnx were set by the kit's odd-finger rule. A 0.1 ns maximum step fixed it. preamp_dev stopped the same way at ff_hot (at the bias source) until its DC drives were opened in the transient, and it now runs with the same step.
 - Preset loop short of margin. With R4 at 1u/0.13u, the common-mode loop that R4 closes in reset (the OTA outputs onto the CMFB gates and Cc, about 0.3 pF) had 59.5 degrees at ss_cold and 75.5 at tt, with the wire estimates still in the schematic. The on-resistance of R4 against the CMFB node places a pole near the crossover of that loop (130 MHz at ss_cold). R4 is now 2u/0.13u, which gives 68.2 degrees at ss_cold on the same netlist. A wider R4 puts more channel charge on the CMFB node when the reset opens, and cm_settle_mv at ff_hot rose from 13.9 to 17.7 mV. 1.5u gave 64.9 degrees and 15.7 mV, and 3u gave 71.9 degrees and 21.6 mV. A 1u PMOS on rst_n in parallel with R4 left the margin at 59.5 degrees.
 
+- Output common mode off at the first strobe on the extracted cell. cm_settle_mv was 14 to 70 mV against its 20 mV limit on the extracted preamplifier (4 to 18 mV on the schematic), with twelve 50 kOhm units in the oref divider, a 146 kOhm source. Waveforms of the start-up part of the stability bench at tt, run on a copy of the extracted deck, showed the cause: oref was still 33 mV under its final value when the first reset ended at 300 ns, dipped by another 40 mV at the release, when the C2 and Cs plates left the reset levels, and the switched-capacitor CMFB then carried the output common mode after oref at about 0.5 to 0.75 per cycle. The wiring capacitance of the drawn cell slowed oref further. Units of 12.5 kOhm gave 18.5 mV at ff_hot_rwcs, too close to the limit, and a 1 pF capacitor from oref to vss on top of them raised it to 26.7 mV, since it slows the recovery as much as it damps the dip. The divider units are now 6.25 kOhm (rppd 0.5u/12u, an 18 kOhm source, 14 uA more supply current at 1.2 V). On the extracted cell cm_settle_mv is now 0.06 to 8.6 mV over the four corners and 0.2 to 8.7 mV at the four crossings.
+
 ## 8 Open items
 
-- cm_settled is missed on the extracted preamplifier (14 to 70 mV against 20 mV) and stands in signoff/pending. The reset leaves the output common mode about 50 mV from the level that the switched-capacitor CMFB settles to once the wiring capacitance of the CMFB network and of the rest of the cell is present, and the CMFB closes that gap with a time constant of about 170 ns (layout notes, section 9). With all wiring capacitance removed from the extracted netlist the figure is 6.1 mV at tt. The preset level in reset or the CMFB capacitor ratio has to change in the schematic.
 - The mean offset on the extracted path was 0.70 to 0.84 mV at tt and ss_cold with the second layout pass, whose phase and reset lines coupled up to 12 fF onto the bias and CMFB nodes. After those lines were moved (layout notes, section 5), the CI run gives a mean of 0.11 mV at tt and 0.41 mV at ss_cold. With no mismatch at all, the earlier bench on the schematic gave 0.07 mV at ss_cold, and part of the difference is the R_ref of the earlier bench, taken from the transient while the preamplifier switched (0.07 to 0.13 mV at tt, bench notes). The rest is not yet traced, and the kickback trial of section 6 moves it.
 
 - A saturated read is not cleared by the CDS cycles alone. When the output saturates in phi2, the island keeps a differential charge error of about 0.3 V, which the OTA cannot absorb through Chold in the next phi1. The error decays only through the Chold precharge, at 0.84 per cycle, whatever the OTA gain, so one FLUSH cycle leaves about 0.7 of a full-scale output. The sequencer therefore holds rst_n low for the SETTLE cycle of every read and margin step, which presets the island before FLUSH. An open fuse followed by an intact one on the low tap read wrong before this change and reads right after it (taps bench at tt).
 - On the schematic netlist, cm_settle_mv is 4 to 18 mV, 2.5 mV under its limit at ff_hot since R4 was widened. xref (100 kOhm source) and oref (146 kOhm source) are still settling when the first reset is released, so Cc is preset a few mV off, and the island common mode recovers at 0.84 per cycle.
+- On the schematic netlist alone, with no wiring capacitance, cm_settle_mv is 25.8 and 26.4 mV at ff_hot and ff_hot_rwcs, and the preset-state operating point at tt needs the transient operating point (section 5). The release of the reset is a step of 0.2 to 0.34 V in the output common mode, from the CMFB gate level to oref, and a preset that holds the outputs nearer oref would make the release gentler on both netlists.
 - The reset-phase differential loop gain is 10 dB, set by Chold against the gate-drain capacitance of the pair.
-- A read after a saturated one starts 0.6 to 0.75 mV off at the input (section 5), which the offset bench does not see, because each of its reads starts from power-up.
+- A read after a saturated one starts 0.6 to 0.75 mV off at the input (section 5), which the offset bench does not see, because each of its reads starts from the operating point with the legs off.

@@ -87,19 +87,26 @@ set ireadnow = "$&iread"
 set half = "$&half"
 echo "r_ref_ohm = $rref"
 
-* Bisection of the trip point over plus and minus 3.2 mV at the fuse node
-* Five reads leave a step of 0.2 mV. A search that ends on a limit has no
-* trip point inside the range, so it stops with an error and prints no
-* figure.
-let span = 3.2e-3 / (estimate * iread)
-set upper = "$&span"
-let span = -span
-set lower = "$&span"
-set mid = 0
+* Bisection of the trip point at the fuse node
+* Four reads over plus and minus 1.6 mV leave a step of 0.2 mV. When every
+* read falls on one side, the trip point lies beyond 1.4 mV on that side,
+* and four more reads search 1.4 to 4.6 mV there, again to 0.2 mV. A search
+* that still ends on its outer limit has no trip point inside plus and minus
+* 4.6 mV, so it stops with an error and prints no figure.
+let unit = 1e-3 / (estimate * iread)
+set unit = "$&unit"
+let edge = 1.6 * unit
+set upper = "$&edge"
+let edge = -1.6 * unit
+set lower = "$&edge"
 set lower_moved = 0
 set upper_moved = 0
+set reads = 0
+set last = 4
 save cmp_q
-repeat 5
+while $reads < $last
+  let middle = ($lower + $upper) / 2
+  set mid = "$&middle"
   alter rfuse = $rref * (1 + $mid) / $warmth
   tran 0.1n 260n 0 1n
   let decision = v(cmp_q)[length(v(cmp_q)) - 1]
@@ -111,14 +118,29 @@ repeat 5
     set lower = $mid
     set lower_moved = 1
   end
-  let middle = ($lower + $upper) / 2
-  set mid = "$&middle"
+  let count = $reads + 1
+  set reads = "$&count"
   destroy
+  if $reads = 4
+    if $upper_moved = 0
+      let edge = 4.6 * $unit
+      set upper = "$&edge"
+      set last = 8
+    end
+    if $lower_moved = 0
+      let edge = -4.6 * $unit
+      set lower = "$&edge"
+      set last = 8
+    end
+  end
 end
+echo "reads = $reads"
 
 if $lower_moved = 0 | $upper_moved = 0
-  echo "Error: the trip point lies outside plus and minus 3.2 mV at the fuse node"
+  echo "Error: the trip point lies outside plus and minus 4.6 mV at the fuse node"
 else
+  let middle = ($lower + $upper) / 2
+  set mid = "$&middle"
   let offset = $mid * $rref * $ireadnow * 1000
   echo "trip_ratio_error = $mid"
   echo "offset_mv = $&offset"

@@ -79,9 +79,9 @@ estimated wire loads, since no block is drawn yet.
      - CI time: a fault on the offset row, and benches that carry the
        sequencer, take 25 to 40 minutes.
      - serious
-     - Faults aim at short rows; the offset bisection takes five reads
-       after an operating point in one ngspice session (see L4); tap cases
-       run back to back.
+     - Faults aim at short rows; the offset bisection takes four reads
+       (eight beyond 1.4 mV) after an operating point in one ngspice
+       session (see L4); tap cases run back to back.
      - The run-time section of the README records the measured bench and
        CI times.
    * - R8
@@ -218,11 +218,15 @@ it, and the other blocks as schematics with their estimated wire loads.
        run, before the extracted preamplifier was added.
      - serious
      - R_ref from an operating point with the legs on, the read started
-       earlier and stopped after the strobe, and a bisection of five reads
-       over plus and minus 3.2 mV at the fuse node, which stops with an
-       error when it ends on a limit.
-     - Old and new bench on the same five seeds in the bench notes; run
-       times in the README.
+       earlier and stopped after the strobe, and a bisection at the fuse
+       node of four reads over plus and minus 1.6 mV, widened by four more
+       reads to 4.6 mV on the side where all four fell, which stops with an
+       error when it ends on the outer limit. Each read starts from the
+       operating point with the supply up, and the bench runs at
+       reltol 1e-3.
+     - Old and new bench on the same five seeds, and reltol 1e-3 against
+       1e-4 on 16 samples, in the bench notes; tests/test_offset_search.py
+       runs the search on a stand-in circuit; run times in the README.
    * - L5
      - Nothing said which block sets the offset, and 2.13 mV at ss_cold left
        0.87 mV for extraction.

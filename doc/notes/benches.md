@@ -64,12 +64,20 @@ The sequencer turns the legs on two or more periods before SETTLE. Here they
 come on 80 ns before it, so the bench gives a read less time to settle than
 the sequencer does.
 
-The bisection spans plus and minus 3.2 mV at the fuse node around R_ref, in
-five reads, which leaves a final step of 0.2 mV. The figure is the middle of
-the last interval. When the interval still touches either end of the span
-after five reads, the trip point lies outside it, and the bench prints an
-ngspice error and no figure, so the run is voided. The bench uses
-reltol = 1e-3 and KLU, as the other whole-path benches do.
+The bisection first spans plus and minus 1.6 mV at the fuse node around
+R_ref, in four reads, which leave a final step of 0.2 mV. When all four
+reads fall on one side, the trip point lies beyond 1.4 mV there, and four
+more reads search from 1.4 to 4.6 mV on that side to the same step, so a
+sample takes four reads, or eight when its offset lies beyond 1.4 mV. The
+figure is the middle of the last interval. When the interval still touches
+the outer limit, the trip point lies beyond 4.6 mV, and the bench prints an
+ngspice error and no figure, so the run is voided. tests/test_offset_search.py
+runs the control section of the deck on a stand-in circuit with known trip
+points on both sides, inside and beyond 1.4 mV and beyond the range. On
+seeds 1 to 8 at the four corners, with the extracted preamplifier, this
+search gave the same 32 figures as the earlier five reads over plus and
+minus 3.2 mV, in 45 to 52 s a sample with eight runs at a time on the
+8 cores (`signoff sim`, outside CI). The bench uses reltol = 1e-3 and KLU, as the other whole-path benches do.
 
 The bench it replaced took R_ref in the transient at the end of FLUSH, spent
 its first read on a nominal 4 kOhm fuse to find it, and bisected plus and

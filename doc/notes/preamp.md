@@ -145,7 +145,19 @@ Two capacitors from the latch inputs to the strobe-driven tail gate (tail_g), wh
 | tt | 0.5, 1.3, 0.1, 0.7, 1.1, 0.5 | 0.5, 0.5, -0.5, 0.1, 1.1, -0.1 | 0.70, 0.27 |
 | ss_cold | 0.5, 1.3, 0.1, 0.9, 1.1, 0.5 | 0.3, 0.7, -0.3, 0.1, 1.1, -0.1 | 0.73, 0.30 |
 
-The capacitors remove about 0.4 mV of the systematic part at both corners and leave the spread about as it was. The latch offset bench with them gave a sigma of 2.27 mV at ff_hot (2.65 mV without) and a mean of -0.42 mV at ss_cold. The change is not taken yet, because it was not run at the fast corners on the whole path or in the read benches. It points to the next step for the stretch limit, a latch whose common-mode kickback is cancelled or isolated, checked at every corner together with the latch offset and decision time.
+The capacitors remove about 0.4 mV of the systematic part at both corners and leave the spread about as it was. The latch offset bench with them gave a sigma of 2.27 mV at ff_hot (2.65 mV without) and a mean of -0.42 mV at ss_cold. The change was not taken then, because it had not been run at the fast corners.
+
+### 6.1 Attempts at the stretch limit
+
+Three changes were then run on the whole path with the extracted preamplifier (oref divider of 6.25 kOhm units), the offset bench of the bench notes (reltol 1e-3, each read from the operating point), mismatch in every block and seeds 1 to 8 at the four corners, through a trial configuration outside the repository that swaps one leaf netlist (`signoff sim ... offset --samples 8`). Each change is in the StrongARM or the clock generator, whose schematics are not drawn. The table gives mean, sigma and the worse of mean minus and plus 3 sigma, in mV at the fuse node; 8 samples give sigma to about 25 %.
+
+| Change | tt | ss_cold | ff_hot | ff_hot_rwcs | Worst |
+|---|---|---|---|---|---|
+| none (the design as it is) | +0.20, 0.37, 1.31 | +0.60, 0.41, 1.84 | -0.52, 0.39, -1.70 | +0.25, 0.40, 1.44 | 1.84 |
+| 15 fF from each latch input to tail_g (kickback cancelling) | -0.42, 0.38, -1.58 | +0.05, 0.51, 1.58 | -0.97, 0.41, -2.21 | -0.25, 0.45, -1.60 | 2.21 |
+| 50 kOhm rppd in series with each latch input (kickback isolation) | -0.07, 0.45, -1.41 | +0.30, 0.51, 1.84 | -0.72, 0.43, -2.03 | +0.05, 0.42, 1.32 | 2.03 |
+
+Both changes move the mean by the same amount at every corner (-0.6 mV and -0.3 mV) and leave sigma as it was, so the kickback of the latch is not what sets the spread, and a uniform shift cannot help: the mean without mismatch already spans about 1.1 mV over the corners. The same bench without any mismatch (kit sections without mismatch, one run a corner) gives +0.1, +0.5, -0.5 and +0.3 mV at tt, ss_cold, ff_hot and ff_hot_rwcs on the extracted preamplifier, and +0.5, +0.5, +0.1 and +0.9 mV with the preamplifier's schematic. A third change lengthened the strobe lead, so that the latch has decided before phi2 falls (clock input buffers of L 2.4u in place of 0.8u: lead 3.86, 4.38 and 4.19 ns at tt, ss_cold and ff_hot against 1.55, 1.98 and 1.46 ns). Without mismatch it gave +0.1, -0.1, -0.9 and +0.9 mV, a wider spread over the corners, so it was not run with mismatch. None of the three is taken. The stretch limit of 1.5 mV stays missed; the corner dependence of the systematic part, which moves with the strobe timing, is where the next step lies.
 
 ## 7 Design failures met
 

@@ -232,14 +232,16 @@ it, and the other blocks as schematics with their estimated wire loads.
        0.87 mV for extraction.
      - serious
      - Breakdown with mismatch in one block at a time (``make
-       offset-breakdown``), in the preamplifier notes. It points at the
-       latch kickback acting on the preamplifier's loads and output-side
-       switches. A kickback-cancelling capacitor was tried and is not
-       taken yet.
-     - Rows offset and offset_stretch on the extracted preamplifier: 2.07 mV
-       at ss_cold over the 119 samples that ran, so the 3 mV limit holds and
-       the stretch is missed. One run stalls, so the offset row stands in
-       signoff/pending (bench notes).
+       offset-breakdown``), in the preamplifier notes. Three changes aimed
+       at the stretch limit were run at the four corners: capacitors that
+       cancel the latch kickback and series resistors at the latch inputs
+       on seeds 1 to 8, and a longer strobe lead without mismatch. None lowered the worst figure, and none is taken. Runs without mismatch place the corner
+       spread of the systematic part inside the preamplifier with its
+       clocks, not in the legs or the latch kickback.
+     - Rows offset and offset_stretch on the extracted preamplifier (CI run
+       on commit 8c71d32): -2.23 mV at ff_hot, so the 3 mV limit holds by
+       0.77 mV and the stretch is missed at three corners. Trials and runs
+       without mismatch in the preamplifier notes, section 6.1.
    * - L6
      - The strobe_lead row claimed that the latch decides on a closed loop,
        while the latch takes up to 3.3 ns at 1 mV against a lead of 1.46 to

@@ -67,71 +67,70 @@ later.
 
 The table below is the specification table that `signoff run
 signoff/krimar.toml` (signoff 1.6c) wrote in `.ci/run` on a clean clone of
-commit ffcdada, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and
-fixed-seed mismatch samples for the rows that have them. The bench decks and
-circuits of this landing are those of that commit. The preamplifier is
-drawn, and every bench simulated its extracted netlist (capacitance only).
-The other blocks are schematics with estimated wire loads, and for that
-reason signoff marks every row "on the schematic". That run ended SIGNOFF
-FAIL because of one offset run: ss_cold sample 29 stopped with timestep too
-small, so signoff printed the two offset rows as not measured. The offset
-row is now on signoff/pending with that reason (bench notes), as are the
-other rows that failed. The last sixteen rows are the project's own.
+commit 8c71d32, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and
+fixed-seed mismatch samples for the rows that have them; the last column is
+added here. The preamplifier is drawn, and every bench that holds it
+simulated its extracted netlist (capacitance only). The other blocks are
+schematics with estimated wire loads, and for that reason signoff marks
+every row "on the schematic". The run ended SIGNOFF OPEN: every row that
+failed is a row whose bench is not built yet, listed in signoff/pending.
+The last sixteen rows are the project's own.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Residual sense offset after CDS, referred to the fuse node, mean plus and minus 3 sigma, extracted preamplifier | at least -3, at most 3 |  | mV |  |  |  | not measured |
-| Stretch goal for the residual sense offset | at least -1.5, at most 1.5 |  | mV |  |  |  | not measured (stretch) |
-| Fuses at 0.9 and 1.1 times the reference resistor read correctly on the normal tap, applied in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Intact, open and 0.9 and 1.1 times each tap ratio read correctly on all three taps, in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Margin reads return the right data and pass bits for intact, open, and 0.9 and 1.1 times the low and high tap ratios, in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Read-enable to latched data with a 20 MHz clock, worst enable phase | at most 400 | 324.7 | ns | ss_cold | 324.3 | 324.7 | met on the schematic |
-| Largest voltage across the fuse for any fuse from intact to open, during reads | at most 0.3 | 0.26034 | V | ff_hot_rwcs | 0.22634 | 0.26034 | met on the schematic |
-| Preamplifier differential loop phase margin in the reset phase | at least 60 | 115.84 | deg | ss_cold | 115.84 | 115.84 | met on the schematic |
-| Preamplifier common-mode feedback loop phase margin in the reset phase | at least 60 | 111.61 | deg | ff_hot | 111.61 | 113.73 | met on the schematic |
-| Preamplifier common-mode loop phase margin while the preamplifier is held in reset by rst_n, outputs tied to the CMFB gate | at least 60 | 73.148 | deg | ss_cold | 73.148 | 100.89 | met on the schematic |
-| Phase margin of the clamp gate buffer loop of the sense legs, loaded by the clamp gates | at least 60 | 66.23 | deg | ff_hot | 66.23 | 91.8 | met on the schematic |
-| Average supply current during continuous reads, bench read, reference and bias currents excluded | at most 150 | 105.86 | uA | tt | 105.86 | 105.86 | met on the schematic |
-| Largest difference between model and transistor trip ratio over the three taps | at most 2 |  | % |  |  |  | not measured |
-| Share of self-checks passed by the sequencer testbench | at least 1 |  |  |  |  |  | not measured |
-| Share of sequencer output bits known after reset | at least 1 |  |  |  |  |  | not measured |
-| Detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
-| Setup slack of the routed sequencer, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack of the routed sequencer, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Preamplifier output common mode at the first strobe after the earliest reset release from power-up, against its final value | at most 20 | 69.606 | mV | ff_hot_rwcs | 14.142 | 69.606 | missed on the schematic |
-| Gap from the fall of phi1 to the rise of phi2 | at least 0.5, at most 3 | 0.9232 | ns | ff_hot | 0.9232 | 1.6493 | met on the schematic |
-| Gap from the fall of phi2 to the rise of phi1 | at least 0.5, at most 3 | 0.9231 | ns | ff_hot | 0.9231 | 1.6492 | met on the schematic |
-| phi1a falls ahead of phi1 | at least 0.3 | 0.4243 | ns | ff_hot | 0.4243 | 0.4968 | met on the schematic |
-| phi2a falls ahead of phi2 | at least 0.3 | 0.4244 | ns | ff_hot | 0.4244 | 0.4969 | met on the schematic |
-| lclk rises ahead of the fall of phi2, so the strobe and its kickback come while the amplify loop is closed | at least 0.5 | 1.4577 | ns | ff_hot | 1.4577 | 1.9759 | met on the schematic |
-| StrongARM input offset sigma at the preamplifier output common mode, its budget in the sense offset | at most 3 | 2.6541 | mV | ff_hot, sigma of 20 samples | 1.3693 | 2.6541 | met on the schematic |
-| Mean StrongARM input offset over the same samples | at least -1, at most 1 | 0.39063 | mV | ff_hot, mean of 20 samples | 0.26563 | 0.39063 | met on the schematic (stretch) |
-| Gap from the fall of phi1 to the rise of phi2, every mismatch sample | at least 0.5, at most 3 | 0.91012 | ns | ff_hot sample 4 | 0.91012 | 1.676 | met on the schematic |
-| Gap from the fall of phi2 to the rise of phi1, every mismatch sample | at least 0.5, at most 3 | 0.9086 | ns | ff_hot sample 1 | 0.9086 | 1.6662 | met on the schematic |
-| phi1a falls ahead of phi1, every mismatch sample | at least 0.3 | 0.4016 | ns | tt sample 8 | 0.4016 | 0.54577 | met on the schematic |
-| phi2a falls ahead of phi2, every mismatch sample | at least 0.3 | 0.40558 | ns | tt sample 5 | 0.40558 | 0.51829 | met on the schematic |
-| lclk rises ahead of the fall of phi2, every mismatch sample | at least 0.5 | 1.4461 | ns | ff_hot sample 5 | 1.4461 | 2.0398 | met on the schematic |
-| Sigma of the low tap ratio (0.75) against the same ladder's normal tap | at most 0.3 | 0.086621 | % | tt, sigma of 30 samples | 0.086621 | 0.086621 | met on the schematic |
-| Sigma of the high tap ratio (1.5) against the same ladder's normal tap | at most 0.3 | 0.07034 | % | tt, sigma of 30 samples | 0.07034 | 0.07034 | met on the schematic |
-| The margin read of the latency bench, a fuse above every tap, returns pass high | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Residual sense offset after CDS, referred to the fuse node, mean plus and minus 3 sigma, extracted preamplifier | at least -3, at most 3 | -2.2309 | mV | ff_hot, 3sigma of 30 samples | -2.2309 | 1.8381 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Stretch goal for the residual sense offset | at least -1.5, at most 1.5 | -2.2309 | mV | ff_hot, 3sigma of 30 samples | -2.2309 | 1.8381 | missed on the schematic (stretch) | extracted preamplifier, other blocks schematic |
+| Fuses at 0.9 and 1.1 times the reference resistor read correctly on the normal tap, applied in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Intact, open and 0.9 and 1.1 times each tap ratio read correctly on all three taps, in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Margin reads return the right data and pass bits for intact, open, and 0.9 and 1.1 times the low and high tap ratios, in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Read-enable to latched data with a 20 MHz clock, worst enable phase | at most 400 | 324.7 | ns | ss_cold | 324.3 | 324.7 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Largest voltage across the fuse for any fuse from intact to open, during reads | at most 0.3 | 0.26034 | V | ff_hot_rwcs | 0.22634 | 0.26034 | met on the schematic | schematic |
+| Preamplifier differential loop phase margin in the reset phase | at least 60 | 115.97 | deg | ss_cold | 115.97 | 115.97 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Preamplifier common-mode feedback loop phase margin in the reset phase | at least 60 | 107.01 | deg | ss_cold | 107.01 | 109.76 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Preamplifier common-mode loop phase margin while the preamplifier is held in reset by rst_n, outputs tied to the CMFB gate | at least 60 | 73.755 | deg | ss_cold | 73.755 | 101.82 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Phase margin of the clamp gate buffer loop of the sense legs, loaded by the clamp gates | at least 60 | 66.23 | deg | ff_hot | 66.23 | 91.8 | met on the schematic | schematic |
+| Average supply current during continuous reads, bench read, reference and bias currents excluded | at most 150 | 119.81 | uA | tt | 119.81 | 119.81 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Largest difference between model and transistor trip ratio over the three taps | at most 2 |  | % |  |  |  | not measured | not built |
+| Share of self-checks passed by the sequencer testbench | at least 1 |  |  |  |  |  | not measured | not built |
+| Share of sequencer output bits known after reset | at least 1 |  |  |  |  |  | not measured | not built |
+| Detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured | not built |
+| Setup slack of the routed sequencer, slow corner | at least 0 |  | ns |  |  |  | not measured | not built |
+| Hold slack of the routed sequencer, slow corner | at least 0 |  | ns |  |  |  | not measured | not built |
+| Setup slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured | not built |
+| Hold slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured | not built |
+| Preamplifier output common mode at the first strobe after the earliest reset release from power-up, against its final value | at most 20 | 8.6428 | mV | ff_hot_rwcs | 0.061812 | 8.6428 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Gap from the fall of phi1 to the rise of phi2 | at least 0.5, at most 3 | 0.9232 | ns | ff_hot | 0.9232 | 1.6493 | met on the schematic | schematic |
+| Gap from the fall of phi2 to the rise of phi1 | at least 0.5, at most 3 | 0.9231 | ns | ff_hot | 0.9231 | 1.6492 | met on the schematic | schematic |
+| phi1a falls ahead of phi1 | at least 0.3 | 0.4243 | ns | ff_hot | 0.4243 | 0.4968 | met on the schematic | schematic |
+| phi2a falls ahead of phi2 | at least 0.3 | 0.4244 | ns | ff_hot | 0.4244 | 0.4969 | met on the schematic | schematic |
+| lclk rises ahead of the fall of phi2, so the strobe and its kickback come while the amplify loop is closed | at least 0.5 | 1.4577 | ns | ff_hot | 1.4577 | 1.9759 | met on the schematic | schematic |
+| StrongARM input offset sigma at the preamplifier output common mode, its budget in the sense offset | at most 3 | 2.6541 | mV | ff_hot, sigma of 20 samples | 1.3693 | 2.6541 | met on the schematic | schematic |
+| Mean StrongARM input offset over the same samples | at least -1, at most 1 | 0.39063 | mV | ff_hot, mean of 20 samples | 0.26563 | 0.39063 | met on the schematic (stretch) | schematic |
+| Gap from the fall of phi1 to the rise of phi2, every mismatch sample | at least 0.5, at most 3 | 0.91012 | ns | ff_hot sample 4 | 0.91012 | 1.676 | met on the schematic | schematic |
+| Gap from the fall of phi2 to the rise of phi1, every mismatch sample | at least 0.5, at most 3 | 0.9086 | ns | ff_hot sample 1 | 0.9086 | 1.6662 | met on the schematic | schematic |
+| phi1a falls ahead of phi1, every mismatch sample | at least 0.3 | 0.4016 | ns | tt sample 8 | 0.4016 | 0.54577 | met on the schematic | schematic |
+| phi2a falls ahead of phi2, every mismatch sample | at least 0.3 | 0.40558 | ns | tt sample 5 | 0.40558 | 0.51829 | met on the schematic | schematic |
+| lclk rises ahead of the fall of phi2, every mismatch sample | at least 0.5 | 1.4461 | ns | ff_hot sample 5 | 1.4461 | 2.0398 | met on the schematic | schematic |
+| Sigma of the low tap ratio (0.75) against the same ladder's normal tap | at most 0.3 | 0.086621 | % | tt, sigma of 30 samples | 0.086621 | 0.086621 | met on the schematic | schematic |
+| Sigma of the high tap ratio (1.5) against the same ladder's normal tap | at most 0.3 | 0.07034 | % | tt, sigma of 30 samples | 0.07034 | 0.07034 | met on the schematic | schematic |
+| The margin read of the latency bench, a fuse above every tap, returns pass high | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted preamplifier, other blocks schematic |
 
-The offset figures of that run, taken from the logs of its 119 samples that
-ran through, are given below in mV. The 3 mV limit holds at every corner,
-and the 1.5 mV stretch is missed at every corner, at tt by 0.02 mV.
+The offset figures of that run, from the logs of its 120 samples, are given
+below in mV at the fuse node. The 3 mV limit holds at every corner, by
+0.77 mV at ff_hot. The 1.5 mV stretch is met at tt only; the attempts at it
+are in the preamplifier notes, section 6.
 
 | Corner | Samples | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma |
 |---|---|---|---|---|---|
-| tt | 30 | 0.11 | 0.47 | -1.30 | 1.52 |
-| ss_cold | 29 | 0.43 | 0.55 | -1.21 | 2.07 |
-| ff_hot | 30 | -0.34 | 0.49 | -1.81 | 1.13 |
-| ff_hot_rwcs | 30 | 0.51 | 0.50 | -1.00 | 2.01 |
+| tt | 30 | -0.08 | 0.47 | -1.49 | 1.33 |
+| ss_cold | 30 | 0.34 | 0.50 | -1.16 | 1.84 |
+| ff_hot | 30 | -0.75 | 0.49 | -2.23 | 0.72 |
+| ff_hot_rwcs | 30 | 0.01 | 0.51 | -1.51 | 1.52 |
 
 `signoff run signoff/preamp.toml` on the same clone ends SIGNOFF PASS: DRC
 clean, LVS matched, and the reset-phase margin of the extracted preamplifier
-alone 115.8 degrees at ss_cold (limit 60). Rows that are not met or not
-built yet are listed in signoff/pending, with their reasons.
+alone 116.0 degrees at ss_cold (limit 60). Rows that are not built yet are
+listed in signoff/pending, with their reasons.
 
 ## 3 Use
 
@@ -184,24 +183,26 @@ that failed is on the pending list.
 ## 6 Run times
 
 The times below were measured in the same clean-clone run, on 8 cores with
-one ngspice thread a run, every bench on the extracted preamplifier. A
-bench's time is that of one run at tt, taken from its run folder.
+one ngspice thread a run, every bench that holds the preamplifier on its
+extracted netlist. A bench's time is that of one run at tt, taken from its
+run folder, with the other runs of the sign-off sharing the machine.
 
 | Run | Time |
 |---|---|
-| offset, one mismatch sample (operating point and 5 reads of 260 ns) | 210 s mean over 120 samples (180 to 257 s) |
-| margin (8 margin reads back to back, 5.5 us) | 1608 s |
-| taps (15 reads back to back, 4.1 us) | 1281 s |
-| read (4 reads, 2.1 us) | 694 s |
-| latency (single and margin read, 1.9 us) | 629 s |
-| supply (continuous reads, 1.7 us) | 478 s |
-| stability, clockgen, clamp | 92 s, 42 s, 8 s |
-| buffer, latch_offset, clock_phases, tap_ratio, one run | under 10 s each |
-| `signoff run signoff/krimar.toml`, all corners, samples and the planted fault | 4766 s wall |
-| whole `.ci/run` up to the end of that run | 4783 s wall |
+| offset, one mismatch sample (operating point and 4 reads of 260 ns; 8 reads for 3 of the 120) | 52 s mean over 120 samples (46 to 99 s) |
+| margin (8 margin reads back to back, 5.5 us) | 1145 s |
+| taps (15 reads back to back, 4.1 us) | 862 s |
+| read (4 reads, 2.1 us) | 451 s |
+| latency (single and margin read, 1.9 us) | 400 s |
+| supply (continuous reads, 1.7 us) | 341 s |
+| stability, clockgen, clamp | 55 s, 26 s, 4 s |
+| buffer, latch_offset, clock_phases, tap_ratio, one run | under 6 s each |
+| `signoff run signoff/krimar.toml`, all corners, samples and the planted fault | 1960 s wall |
+| `signoff run signoff/preamp.toml` | 60 s wall |
+| `.ci/run` as a whole | 2029 s wall (33.8 min) |
 
-The run took 80 minutes against the aim of 30. The offset rows take about
-7 of its 9.7 CPU hours, and the margin bench, 27 minutes for its one run,
-started only after the offset samples. Magic extracts every finger of the
-preamplifier as its own device, which makes one read of the analog path
-about 1.4 times as slow as on the schematic.
+CI misses its aim of 30 minutes by about 4 minutes. signoff ran the 120
+offset samples first, on all 8 cores, for about 13 minutes, and the margin
+bench, the longest single run, started only then and set the end of the run
+19 minutes later. The CPU time of all runs is about 12,400 s, which 8 cores
+would share in 26 minutes if the margin bench started first.

@@ -152,5 +152,5 @@ ff_hot, 0.7 and 0.9 mV at ff_hot_rwcs.
   begins at the operating point with the legs off. Sample 29 at ss_cold then
   runs through and gives -0.3 mV, the figure of the 0.5 ns run.
   Without KLU the operating point of sample 29 fell on a false solution with
-  almost no read current. The row stands in signoff/pending until the bench
-  powers up without this stall.
+  almost no read current. In the CI run on commit 8c71d32 all 120 samples
+  ran through.

@@ -157,7 +157,21 @@ Three changes were then run on the whole path with the extracted preamplifier (o
 | 15 fF from each latch input to tail_g (kickback cancelling) | -0.42, 0.38, -1.58 | +0.05, 0.51, 1.58 | -0.97, 0.41, -2.21 | -0.25, 0.45, -1.60 | 2.21 |
 | 50 kOhm rppd in series with each latch input (kickback isolation) | -0.07, 0.45, -1.41 | +0.30, 0.51, 1.84 | -0.72, 0.43, -2.03 | +0.05, 0.42, 1.32 | 2.03 |
 
-Both changes move the mean by the same amount at every corner (-0.6 mV and -0.3 mV) and leave sigma as it was, so the kickback of the latch is not what sets the spread, and a uniform shift cannot help: the mean without mismatch already spans about 1.1 mV over the corners. The same bench without any mismatch (kit sections without mismatch, one run a corner) gives +0.1, +0.5, -0.5 and +0.3 mV at tt, ss_cold, ff_hot and ff_hot_rwcs on the extracted preamplifier, and +0.5, +0.5, +0.1 and +0.9 mV with the preamplifier's schematic. A third change lengthened the strobe lead, so that the latch has decided before phi2 falls (clock input buffers of L 2.4u in place of 0.8u: lead 3.86, 4.38 and 4.19 ns at tt, ss_cold and ff_hot against 1.55, 1.98 and 1.46 ns). Without mismatch it gave +0.1, -0.1, -0.9 and +0.9 mV, a wider spread over the corners, so it was not run with mismatch. None of the three is taken. The stretch limit of 1.5 mV stays missed; the corner dependence of the systematic part, which moves with the strobe timing, is where the next step lies.
+Both changes move the mean by the same amount at every corner (-0.6 mV and -0.3 mV) and leave sigma as it was, so the kickback of the latch is not what sets the spread, and a uniform shift cannot help: the mean without mismatch already spans about 1.1 mV over the corners. The same bench without any mismatch (kit sections without mismatch, one run a corner) gives +0.1, +0.5, -0.5 and +0.3 mV at tt, ss_cold, ff_hot and ff_hot_rwcs on the extracted preamplifier, and +0.5, +0.5, +0.1 and +0.9 mV with the preamplifier's schematic. A third change lengthened the strobe lead, so that the latch has decided before phi2 falls (clock input buffers of L 2.4u in place of 0.8u: lead 3.86, 4.38 and 4.19 ns at tt, ss_cold and ff_hot against 1.55, 1.98 and 1.46 ns). Without mismatch it gave +0.1, -0.1, -0.9 and +0.9 mV, a wider spread over the corners, so it was not run with mismatch. None of the three is taken.
+
+The CI run on commit 8c71d32 (30 samples a corner, README) gives means of -0.08, +0.34, -0.75 and +0.01 mV at tt, ss_cold, ff_hot and ff_hot_rwcs with sigmas of 0.47 to 0.51 mV, so the worst figure is -2.23 mV at ff_hot: the 3 mV limit holds by 0.77 mV, and the stretch limit of 1.5 mV is missed at ss_cold and ff_hot and just at ff_hot_rwcs. Against the run on ffcdada, the means moved by -0.1 to -0.5 mV, most at the fast corners, where the oref divider of that design had not settled at the strobe of a read from power-up; each read now starts from the operating point with oref settled.
+
+Four runs without mismatch, one a corner on the extracted preamplifier, tested where the corner dependence of the systematic part comes from (figures at tt, ss_cold, ff_hot and ff_hot_rwcs, in mV):
+
+| Change to the offset bench, no mismatch | Offset (mV) |
+|---|---|
+| none | +0.1, +0.5, -0.5, +0.3 |
+| 1 pF from the fuse node and from the tap to ground | -0.1, +0.5, -0.5, +0.1 |
+| legs on from the operating point | +0.1, +0.7, -0.5, +0.3 |
+| preamplifier inputs from ideal copies of the fuse and tap voltages through 3 kOhm each | -0.1, +0.3, -0.7, +0.1 |
+| latch inputs from ideal unity buffers of the preamplifier outputs | -0.3, +0.1, -0.7, +0.1 |
+
+The spread of about 1 mV over the corners stays in every case, so it is made neither by the legs and the ladder nor by the kickback of the latch onto the preamplifier, but inside the preamplifier with its clocks. The extraction shows where to look: outp carries 4.7 fF less to vss and 6.4 fF less to vbias than outn, and the cascode source sp couples 10.6 fF more to the tail and 5.4 fF less to xref than sn does (build/extracted/preamp.spice, summed per pair of nets). The schematic gives its own spread (+0.5, +0.5, +0.1, +0.9 mV), so both the circuit and the drawn asymmetry take part. The stretch limit stays missed; balancing the output and cascode-source wiring of the two halves, then the same five runs, is the next step.
 
 ## 7 Design failures met
 
@@ -170,15 +184,12 @@ Both changes move the mean by the same amount at every corner (-0.6 mV and -0.3 
 - Timestep too small at ff_hot in the start-up transient (node tail). A 0.2 ns maximum step fixed it.
 - Timestep too small at ff_hot_rwcs in the same transient (node xref, at a phase edge during reset), after the junction areas of Mnx were set by the kit's odd-finger rule. A 0.1 ns maximum step fixed it. preamp_dev stopped the same way at ff_hot (at the bias source) until its DC drives were opened in the transient, and it now runs with the same step.
 - Preset loop short of margin. With R4 at 1u/0.13u, the common-mode loop that R4 closes in reset (the OTA outputs onto the CMFB gates and Cc, about 0.3 pF) had 59.5 degrees at ss_cold and 75.5 at tt, with the wire estimates still in the schematic. The on-resistance of R4 against the CMFB node places a pole near the crossover of that loop (130 MHz at ss_cold). R4 is now 2u/0.13u, which gives 68.2 degrees at ss_cold on the same netlist. A wider R4 puts more channel charge on the CMFB node when the reset opens, and cm_settle_mv at ff_hot rose from 13.9 to 17.7 mV. 1.5u gave 64.9 degrees and 15.7 mV, and 3u gave 71.9 degrees and 21.6 mV. A 1u PMOS on rst_n in parallel with R4 left the margin at 59.5 degrees.
-
 - Output common mode off at the first strobe on the extracted cell. cm_settle_mv was 14 to 70 mV against its 20 mV limit on the extracted preamplifier (4 to 18 mV on the schematic), with twelve 50 kOhm units in the oref divider, a 146 kOhm source. Waveforms of the start-up part of the stability bench at tt, run on a copy of the extracted deck, showed the cause: oref was still 33 mV under its final value when the first reset ended at 300 ns, dipped by another 40 mV at the release, when the C2 and Cs plates left the reset levels, and the switched-capacitor CMFB then carried the output common mode after oref at about 0.5 to 0.75 per cycle. The wiring capacitance of the drawn cell slowed oref further. Units of 12.5 kOhm gave 18.5 mV at ff_hot_rwcs, too close to the limit, and a 1 pF capacitor from oref to vss on top of them raised it to 26.7 mV, since it slows the recovery as much as it damps the dip. The divider units are now 6.25 kOhm (rppd 0.5u/12u, an 18 kOhm source, 14 uA more supply current at 1.2 V). On the extracted cell cm_settle_mv is now 0.06 to 8.6 mV over the four corners and 0.2 to 8.7 mV at the four crossings.
+- A saturated read is not cleared by the CDS cycles alone. When the output saturates in phi2, the island keeps a differential charge error of about 0.3 V, which the OTA cannot absorb through Chold in the next phi1. The error decays only through the Chold precharge, at 0.84 per cycle, whatever the OTA gain, so one FLUSH cycle leaves about 0.7 of a full-scale output. The sequencer therefore holds rst_n low for the SETTLE cycle of every read and margin step, which presets the island before FLUSH. An open fuse followed by an intact one on the low tap read wrong before this change and reads right after it (taps bench at tt).
 
 ## 8 Open items
 
-- The mean offset on the extracted path was 0.70 to 0.84 mV at tt and ss_cold with the second layout pass, whose phase and reset lines coupled up to 12 fF onto the bias and CMFB nodes. After those lines were moved (layout notes, section 5), the CI run gives a mean of 0.11 mV at tt and 0.41 mV at ss_cold. With no mismatch at all, the earlier bench on the schematic gave 0.07 mV at ss_cold, and part of the difference is the R_ref of the earlier bench, taken from the transient while the preamplifier switched (0.07 to 0.13 mV at tt, bench notes). The rest is not yet traced, and the kickback trial of section 6 moves it.
-
-- A saturated read is not cleared by the CDS cycles alone. When the output saturates in phi2, the island keeps a differential charge error of about 0.3 V, which the OTA cannot absorb through Chold in the next phi1. The error decays only through the Chold precharge, at 0.84 per cycle, whatever the OTA gain, so one FLUSH cycle leaves about 0.7 of a full-scale output. The sequencer therefore holds rst_n low for the SETTLE cycle of every read and margin step, which presets the island before FLUSH. An open fuse followed by an intact one on the low tap read wrong before this change and reads right after it (taps bench at tt).
-- On the schematic netlist, cm_settle_mv is 4 to 18 mV, 2.5 mV under its limit at ff_hot since R4 was widened. xref (100 kOhm source) and oref (146 kOhm source) are still settling when the first reset is released, so Cc is preset a few mV off, and the island common mode recovers at 0.84 per cycle.
+- The systematic part of the offset. The CI run on commit 8c71d32 gives means of -0.08, +0.34, -0.75 and +0.01 mV at tt, ss_cold, ff_hot and ff_hot_rwcs, a spread of about 1 mV over the corners that sets the worst figure (-2.23 mV at ff_hot) and keeps the stretch limit out of reach. Runs without mismatch place it inside the preamplifier with its clocks (section 6.1). The wiring of outp and outn, and of the cascode sources sp and sn, is not balanced between the halves (up to 10.6 fF), and balancing it is the next step. The second layout pass, whose phase and reset lines coupled up to 12 fF onto the bias and CMFB nodes, had means of 0.70 to 0.84 mV at tt and ss_cold (layout notes, section 5).
 - On the schematic netlist alone, with no wiring capacitance, cm_settle_mv is 25.8 and 26.4 mV at ff_hot and ff_hot_rwcs, and the preset-state operating point at tt needs the transient operating point (section 5). The release of the reset is a step of 0.2 to 0.34 V in the output common mode, from the CMFB gate level to oref, and a preset that holds the outputs nearer oref would make the release gentler on both netlists.
 - The reset-phase differential loop gain is 10 dB, set by Chold against the gate-drain capacitance of the pair.
 - A read after a saturated one starts 0.6 to 0.75 mV off at the input (section 5), which the offset bench does not see, because each of its reads starts from the operating point with the legs off.

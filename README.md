@@ -205,4 +205,9 @@ CI misses its aim of 30 minutes by about 4 minutes. signoff ran the 120
 offset samples first, on all 8 cores, for about 13 minutes, and the margin
 bench, the longest single run, started only then and set the end of the run
 19 minutes later. The CPU time of all runs is about 12,400 s, which 8 cores
-would share in 26 minutes if the margin bench started first.
+would share in 26 minutes if the margin bench started first. The benches
+that carry the sequencer as kit cells cost about 210 s of CPU a simulated
+microsecond, four to five times the offset bench, which drives the analog
+path without it (about 46 s a microsecond in the same run). The margin,
+taps, read, latency and supply benches hold 46 % of the CPU time, and the
+offset samples 51 %.

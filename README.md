@@ -204,7 +204,10 @@ run folder, with the other runs of the sign-off sharing the machine.
 CI misses its aim of 30 minutes by about 4 minutes. signoff ran the 120
 offset samples first, on all 8 cores, for about 13 minutes, and the margin
 bench, the longest single run, started only then and set the end of the run
-19 minutes later. The CPU time of all runs is about 12,400 s, which 8 cores
+19 minutes later. The runs started in the order of the rows of the locked
+limits, where the offset rows come first; in that run the margin bench was
+listed first among the benches of signoff/krimar.toml and still started
+after the samples, so the list is back in its earlier order. The CPU time of all runs is about 12,400 s, which 8 cores
 would share in 26 minutes if the margin bench started first. The benches
 that carry the sequencer as kit cells cost about 210 s of CPU a simulated
 microsecond, four to five times the offset bench, which drives the analog

@@ -149,7 +149,7 @@ The capacitors remove about 0.4 mV of the systematic part at both corners and le
 
 ### 6.1 Attempts at the stretch limit
 
-Three changes were then run on the whole path with the extracted preamplifier (oref divider of 6.25 kOhm units), the offset bench of the bench notes (reltol 1e-3, each read from the operating point), mismatch in every block and seeds 1 to 8 at the four corners, through a trial configuration outside the repository that swaps one leaf netlist (`signoff sim ... offset --samples 8`). Each change is in the StrongARM or the clock generator, whose schematics are not drawn. The table gives mean, sigma and the worse of mean minus and plus 3 sigma, in mV at the fuse node; 8 samples give sigma to about 25 %.
+Three changes were then run on the whole path with the extracted preamplifier (oref divider of 6.25 kOhm units), the offset bench at reltol 1e-3 with each read from the operating point and five reads over plus and minus 3.2 mV (the four-read search of the bench notes gave the same figures on these 32 samples), mismatch in every block and seeds 1 to 8 at the four corners, through a trial configuration outside the repository that swaps one leaf netlist (`signoff sim ... offset --samples 8`). Each change is in the StrongARM or the clock generator, whose schematics are not drawn. The table gives mean, sigma and the worse of mean minus and plus 3 sigma, in mV at the fuse node; 8 samples give sigma to about 25 %.
 
 | Change | tt | ss_cold | ff_hot | ff_hot_rwcs | Worst |
 |---|---|---|---|---|---|
@@ -157,11 +157,11 @@ Three changes were then run on the whole path with the extracted preamplifier (o
 | 15 fF from each latch input to tail_g (kickback cancelling) | -0.42, 0.38, -1.58 | +0.05, 0.51, 1.58 | -0.97, 0.41, -2.21 | -0.25, 0.45, -1.60 | 2.21 |
 | 50 kOhm rppd in series with each latch input (kickback isolation) | -0.07, 0.45, -1.41 | +0.30, 0.51, 1.84 | -0.72, 0.43, -2.03 | +0.05, 0.42, 1.32 | 2.03 |
 
-Both changes move the mean by the same amount at every corner (-0.6 mV and -0.3 mV) and leave sigma as it was, so the kickback of the latch is not what sets the spread, and a uniform shift cannot help: the mean without mismatch already spans about 1.1 mV over the corners. The same bench without any mismatch (kit sections without mismatch, one run a corner) gives +0.1, +0.5, -0.5 and +0.3 mV at tt, ss_cold, ff_hot and ff_hot_rwcs on the extracted preamplifier, and +0.5, +0.5, +0.1 and +0.9 mV with the preamplifier's schematic. A third change lengthened the strobe lead, so that the latch has decided before phi2 falls (clock input buffers of L 2.4u in place of 0.8u: lead 3.86, 4.38 and 4.19 ns at tt, ss_cold and ff_hot against 1.55, 1.98 and 1.46 ns). Without mismatch it gave +0.1, -0.1, -0.9 and +0.9 mV, a wider spread over the corners, so it was not run with mismatch. None of the three is taken.
+Both changes move the mean by the same amount at every corner (-0.6 mV and -0.3 mV) and leave sigma as it was, so the kickback of the latch is not what sets the spread, and a uniform shift cannot help: the means already span about 1.1 mV over the corners. The same bench without any mismatch (kit sections without mismatch, one run a corner) gives +0.1, +0.5, -0.5 and +0.3 mV at tt, ss_cold, ff_hot and ff_hot_rwcs on the extracted preamplifier, and +0.5, +0.5, +0.1 and +0.9 mV with the preamplifier's schematic. A third change lengthened the strobe lead, so that the latch has decided before phi2 falls (clock input buffers of L 2.4u in place of 0.8u: lead 3.86, 4.38 and 4.19 ns at tt, ss_cold and ff_hot against 1.55, 1.98 and 1.46 ns). Without mismatch it gave +0.1, -0.1, -0.9 and +0.9 mV, a wider spread over the corners, so it was not run with mismatch. None of the three is taken.
 
 The CI run on commit 8c71d32 (30 samples a corner, README) gives means of -0.08, +0.34, -0.75 and +0.01 mV at tt, ss_cold, ff_hot and ff_hot_rwcs with sigmas of 0.47 to 0.51 mV, so the worst figure is -2.23 mV at ff_hot: the 3 mV limit holds by 0.77 mV, and the stretch limit of 1.5 mV is missed at ss_cold and ff_hot and just at ff_hot_rwcs. Against the run on ffcdada, the means moved by -0.1 to -0.5 mV, most at the fast corners, where the oref divider of that design had not settled at the strobe of a read from power-up; each read now starts from the operating point with oref settled.
 
-Four runs without mismatch, one a corner on the extracted preamplifier, tested where the corner dependence of the systematic part comes from (figures at tt, ss_cold, ff_hot and ff_hot_rwcs, in mV):
+The same bench without mismatch, one run a corner on the extracted preamplifier, as it is and with four changes to the bench, tested where the corner dependence of the systematic part comes from (figures at tt, ss_cold, ff_hot and ff_hot_rwcs, in mV):
 
 | Change to the offset bench, no mismatch | Offset (mV) |
 |---|---|

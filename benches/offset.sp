@@ -102,7 +102,8 @@ set lower = "$&edge"
 set lower_moved = 0
 set upper_moved = 0
 set reads = 0
-set last = 4
+set first = 4
+set last = $first
 save cmp_q
 while $reads < $last
   let middle = ($lower + $upper) / 2
@@ -121,16 +122,18 @@ while $reads < $last
   let count = $reads + 1
   set reads = "$&count"
   destroy
-  if $reads = 4
+  if $reads = $first
     if $upper_moved = 0
       let edge = 4.6 * $unit
       set upper = "$&edge"
-      set last = 8
     end
     if $lower_moved = 0
       let edge = -4.6 * $unit
       set lower = "$&edge"
-      set last = 8
+    end
+    if $upper_moved = 0 | $lower_moved = 0
+      let count = 2 * $first
+      set last = "$&count"
     end
   end
 end

@@ -577,28 +577,26 @@ foreach {side half} {-1 p 1 n} {
 # 50 kOhm bars Rx1 Rx2 Rc1 Rc2, then the 6.25 kOhm bars Ro1 .. Ro12. The chain
 # ends are at the bottom and the joints alternate between the two ends, so
 # oref is taken from the top of the short bars.
-set resistor_end [lindex [dict get [lindex $resistor 1] R1] 1]
-set resistor_top [expr {$resistor_bottom + 2 * $resistor_end}]
-set divider_end [lindex [dict get [lindex $divider_unit 1] R1] 1]
-set divider_top [expr {$resistor_bottom + 2 * $divider_end}]
 proc resistor_x {bar} {
     global trunk_start resistor_pitch
     return [expr {-$trunk_start - 0.4 - $bar * $resistor_pitch}]
 }
-for {set bar 0} {$bar < 4} {incr bar} {
-    put [lindex $resistor 0] [resistor_x $bar] [expr {$resistor_bottom + $resistor_end}]
-}
-for {set bar 4} {$bar < 16} {incr bar} {
-    put [lindex $divider_unit 0] [resistor_x $bar] [expr {$resistor_bottom + $divider_end}]
-}
-foreach bar {0 2} {
-    hwire metal2 $resistor_top [resistor_x $bar] [resistor_x [expr {$bar + 1}]] 0.40
-}
-foreach bar {4 6 8 10 12 14} {
-    hwire metal2 $divider_top [resistor_x $bar] [resistor_x [expr {$bar + 1}]] 0.40
-}
-foreach bar {5 7 9 11 13} {
-    hwire metal2 $resistor_bottom [resistor_x $bar] [resistor_x [expr {$bar + 1}]] 0.40
+# Bars of a group are joined in pairs at the top; a chained group also joins
+# the pairs at the bottom, so it runs as one string.
+foreach {group unit first last chained} [list bias $resistor 0 3 0 divider $divider_unit 4 15 1] {
+    set end [lindex [dict get [lindex $unit 1] R1] 1]
+    set bar_top($group) [expr {$resistor_bottom + 2 * $end}]
+    for {set bar $first} {$bar <= $last} {incr bar} {
+        put [lindex $unit 0] [resistor_x $bar] [expr {$resistor_bottom + $end}]
+        if {$bar == $last} {
+            continue
+        }
+        if {($bar - $first) % 2 == 0} {
+            hwire metal2 $bar_top($group) [resistor_x $bar] [resistor_x [expr {$bar + 1}]] 0.40
+        } elseif {$chained} {
+            hwire metal2 $resistor_bottom [resistor_x $bar] [resistor_x [expr {$bar + 1}]] 0.40
+        }
+    }
 }
 set resistor_nets {0 vdd 1 tx 2 vcasc 3 nc 4 vdd 15 vss}
 
@@ -721,13 +719,13 @@ foreach {bar net} $resistor_nets {
 # The oref tap leaves on Metal2 at the height of a row, clear of the tracks
 set oref_y $row_y(0)
 for {set row 0} {$row < $row_count} {incr row} {
-    if {abs($row_y($row) - $resistor_top) < abs($oref_y - $resistor_top)} {
+    if {abs($row_y($row) - $bar_top(bias)) < abs($oref_y - $bar_top(bias))} {
         set oref_y $row_y($row)
     }
 }
 set x [resistor_x 10]
 set tx [dict get $trunk_x oref]
-vwire metal2 $x $divider_top $oref_y 0.30
+vwire metal2 $x $bar_top(divider) $oref_y 0.30
 hwire metal2 $oref_y [expr {min($x, $tx) - 0.15}] [expr {max($x, $tx) + 0.15}] 0.30
 via via2 $tx $oref_y
 via via3 $tx $oref_y

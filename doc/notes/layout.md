@@ -149,7 +149,7 @@ Every NMOS has its own guard ring, so LU.b is met with a wide margin. The 0.37 u
 - Phase line longer on one side. The phi1a track runs out to its trunk on the left only. With the summing trunks inside the rows, the extraction gave 0.155 fF of phi1a on xp against 0.046 fF on xn. Shared tracks within the height of the summing trunks are now drawn symmetric about the middle, which brought both to 0.046 fF.
 - Taps of one half deeper. Pairs nested about the middle of a band put every p-half track below its n-half image, so the p stubs ran further beside the xn trunk than the n stubs beside the xp trunk, and the hold outputs differed by 0.19 fF. Pairs now sit side by side.
 - Phase line beside the CMFB gate. The gate band of row 5 held cmfb directly beside phi1a, and Magic extracted 11.0 fF between them. cmfb floats in phi1 with about 50 fF, so every phi1a edge moved it by well over 100 mV, and cm_settled on the extracted cell reached 23.3 mV at tt and 38.7 mV at ss_cold (5.6 mV and 4.3 mV on the schematic). The same banding put rst beside vbias (11.0 fF), pbias (12.1 fF), xref (7.2 fF) and rst_cmfb (4.3 fF). The switching lines now lie between vss shields next to their rows (section 5), and no switching line couples more than 0.41 fF onto any high-impedance node, or more than 0.1 fF onto the CMFB nets. cm_settled was then still missed on the extracted cell, by more than before at three corners (next item).
-- Output common mode at the first strobe. With the first shields in place, cm_settled missed on the extracted cell: 33.5, 14.1, 58.5 and 69.6 mV at tt, ss_cold, ff_hot and ff_hot_rwcs against 20 mV (before the shields 23.3, 38.7, 0.2 and 6.6 mV). The cause was the 146 kOhm oref divider, which had not settled when the first reset ended and dipped at the release (preamplifier notes, section 7), not a single coupling capacitor. With the divider in 6.25 kOhm units the figures are 0.96, 0.06, 6.6 and 8.6 mV.
+- Output common mode at the first strobe. With the first shields in place, cm_settled missed on the extracted cell: 33.5, 14.1, 58.5 and 69.6 mV at tt, ss_cold, ff_hot and ff_hot_rwcs against 20 mV (before the shields 23.3, 38.7, 0.2 and 6.6 mV; `signoff sim` of the stability bench on the extracted cell). The cause was the 146 kOhm oref divider, which had not settled when the first reset ended and dipped at the release (preamplifier notes, section 7), not a single coupling capacitor. With the divider in 6.25 kOhm units the figures are 0.96, 0.06, 6.6 and 8.6 mV on the extracted cell (CI run on commit 8c71d32).
 
 ## 9 Open items
 

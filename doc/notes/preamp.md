@@ -184,7 +184,7 @@ The spread of about 1 mV over the corners stays in every case, so it is made nei
 - Timestep too small at ff_hot in the start-up transient (node tail). A 0.2 ns maximum step fixed it.
 - Timestep too small at ff_hot_rwcs in the same transient (node xref, at a phase edge during reset), after the junction areas of Mnx were set by the kit's odd-finger rule. A 0.1 ns maximum step fixed it. preamp_dev stopped the same way at ff_hot (at the bias source) until its DC drives were opened in the transient, and it now runs with the same step.
 - Preset loop short of margin. With R4 at 1u/0.13u, the common-mode loop that R4 closes in reset (the OTA outputs onto the CMFB gates and Cc, about 0.3 pF) had 59.5 degrees at ss_cold and 75.5 at tt, with the wire estimates still in the schematic. The on-resistance of R4 against the CMFB node places a pole near the crossover of that loop (130 MHz at ss_cold). R4 is now 2u/0.13u, which gives 68.2 degrees at ss_cold on the same netlist. A wider R4 puts more channel charge on the CMFB node when the reset opens, and cm_settle_mv at ff_hot rose from 13.9 to 17.7 mV. 1.5u gave 64.9 degrees and 15.7 mV, and 3u gave 71.9 degrees and 21.6 mV. A 1u PMOS on rst_n in parallel with R4 left the margin at 59.5 degrees.
-- Output common mode off at the first strobe on the extracted cell. cm_settle_mv was 14 to 70 mV against its 20 mV limit on the extracted preamplifier (4 to 18 mV on the schematic), with twelve 50 kOhm units in the oref divider, a 146 kOhm source. Waveforms of the start-up part of the stability bench at tt, run on a copy of the extracted deck, showed the cause: oref was still 33 mV under its final value when the first reset ended at 300 ns, dipped by another 40 mV at the release, when the C2 and Cs plates left the reset levels, and the switched-capacitor CMFB then carried the output common mode after oref at about 0.5 to 0.75 per cycle. The wiring capacitance of the drawn cell slowed oref further. Units of 12.5 kOhm gave 18.5 mV at ff_hot_rwcs, too close to the limit, and a 1 pF capacitor from oref to vss on top of them raised it to 26.7 mV, since it slows the recovery as much as it damps the dip. The divider units are now 6.25 kOhm (rppd 0.5u/12u, an 18 kOhm source, 14 uA more supply current at 1.2 V). On the extracted cell cm_settle_mv is now 0.06 to 8.6 mV over the four corners and 0.2 to 8.7 mV at the four crossings.
+- Output common mode off at the first strobe on the extracted cell. cm_settle_mv was 14 to 70 mV against its 20 mV limit on the extracted preamplifier (4 to 18 mV on the schematic), with twelve 50 kOhm units in the oref divider, a 146 kOhm source. Waveforms of the start-up part of the stability bench at tt, run on a copy of the extracted deck, showed the cause: oref was still 33 mV under its final value when the first reset ended at 300 ns, dipped by another 40 mV at the release, when the C2 and Cs plates left the reset levels, and the switched-capacitor CMFB then carried the output common mode after oref at about 0.5 to 0.75 per cycle. The wiring capacitance of the drawn cell slowed oref further. Units of 12.5 kOhm gave 18.5 mV at ff_hot_rwcs, too close to the limit (`signoff sim` of the stability bench, extracted cell), and a 1 pF capacitor from oref to vss on top of them raised it to 26.7 mV (the start-up part on a copy of that extracted deck), since it slows the recovery as much as it damps the dip. The divider units are now 6.25 kOhm (rppd 0.5u/12u, an 18 kOhm source), which takes 14 uA more supply current at tt (preamp_dev on the schematic, 73.2 against 59.1 uA). On the extracted cell cm_settle_mv is now 0.06 to 8.6 mV over the four corners (CI run on commit 8c71d32) and 0.2 to 8.7 mV at the four crossings (`signoff sim crossings/crossings.toml stability`).
 - A saturated read is not cleared by the CDS cycles alone. When the output saturates in phi2, the island keeps a differential charge error of about 0.3 V, which the OTA cannot absorb through Chold in the next phi1. The error decays only through the Chold precharge, at 0.84 per cycle, whatever the OTA gain, so one FLUSH cycle leaves about 0.7 of a full-scale output. The sequencer therefore holds rst_n low for the SETTLE cycle of every read and margin step, which presets the island before FLUSH. An open fuse followed by an intact one on the low tap read wrong before this change and reads right after it (taps bench at tt).
 
 ## 8 Open items

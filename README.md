@@ -214,3 +214,7 @@ microsecond, four to five times the offset bench, which drives the analog
 path without it (about 46 s a microsecond in the same run). The margin,
 taps, read, latency and supply benches hold 46 % of the CPU time, and the
 offset samples 51 %.
+
+The settings of ngspice that would shorten a simulated microsecond either
+moved the offset figures or stopped a deck with timestep too small (bench
+notes, section 4), so the aim stands unmet on the pending list (ci_time).

@@ -154,3 +154,42 @@ ff_hot, 0.7 and 0.9 mV at ff_hot_rwcs.
   Without KLU the operating point of sample 29 fell on a false solution with
   almost no read current. In the CI run on commit 8c71d32 all 120 samples
   ran through.
+
+## 4 Cost of a simulated microsecond
+
+The runs below are copies of the decks of the CI run on commit 48071c3,
+rerun by hand with ngspice's `rusage all` on this machine. Device
+evaluation takes nine tenths of the time, so the cost follows the device
+count and the number of Newton iterations.
+
+| Deck | Time points | Iterations | Equations | Analysis time | Load time |
+|---|---|---|---|---|---|
+| read, tt, first 400 ns | 1412 (302 rejected) | 6277 | 5193 | 87 s | 78 s |
+| offset, tt sample 1, operating point and 4 reads | 3880 (820 rejected) | 18128 | 1373 | 45 s | 40 s |
+
+An iteration costs 12 ms with the sequencer and 2.2 ms without it. The
+sequencer is 1066 kit transistors, 768 of them in its 24 flip-flops, about
+two thirds of the devices of a whole-path bench. Within a read the time
+points fall at 5 a nanosecond between clock edges, where the largest step
+of 1 ns holds, and at about 47 around each of the two clk edges of a
+period, where the phases switch one after another.
+
+The changes below were tried on the same copies. None is taken.
+
+| Change | Time | Figures |
+|---|---|---|
+| method=trap | read: 800 ns in 89 s against 170 s; offset: 35 to 50 s a sample | the read deck stopped with timestep too small at 500 ns (xi_read.ncas); 16 offset samples (4 a corner) gave the CI figures |
+| chgtol = 1e-13 | half the time points; 400 ns of the read deck in 40 s against 87 s | 8 offset samples at ff_hot and ff_hot_rwcs all moved, by up to 2.4 mV |
+| largest step 2.5 ns (offset), 2 ns (read) | offset 52 to 58 s a sample, no gain | one offset sample moved by 0.2 mV; the read deck stopped with timestep too small at 9 ns |
+| trtol = 10 | 12 % fewer time points on the read deck | not compared |
+| abstol = 1e-8, vntol = 1e-4 | 9 % fewer iterations | not compared |
+| itl4 = 6 or 25 | no change | same iterations |
+
+The wall time of CI is set by two runs in a row. signoff starts the runs
+in the order of the rows of the locked limits, so the 120 offset samples
+hold all 8 cores for about 13 minutes (52 s a sample, 4 reads of 260 ns,
+the fewest that reach 0.2 mV over plus and minus 1.6 mV). The margin bench
+starts after them and takes about 19 minutes for its 8 margin reads of
+600 ns, the table of the margin-read row, back to back. Together with the
+build, the drawn preamplifier's sign-off and the tests, CI takes 33 to
+35 minutes, against its aim of 30. The aim stays on the pending list.

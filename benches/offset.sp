@@ -7,60 +7,7 @@ offset.sp    residual sense offset on the normal tap, by bisection
 .include include/bench_parts.inc
 .include ../spice/krimar.spice
 
-* Supplies
-* The read comes long after power-up, so the IP supply is up from the start
-* and the transient begins at the operating point with the legs off. A supply
-* ramp here drove the bench currents into an unpowered path, and one sample
-* stopped with timestep too small at the cascode node of a bench source.
-vdd    vdd    0 {vdd}
-vbench vbench 0 {vdd}
-
-* Bench currents, with ammeters on the read and reference legs
-xi_read  iread_m vbench bench_isrc i=20u
-xi_ref   iref_m  vbench bench_isrc i=20u
-vm_read  iread_m iread 0
-vm_ref   iref_m  iref  0
-xi_clamp iclamp  vbench bench_isrc i=20u
-xi_bias  ibias   vbench bench_isrc i=10u
-
-* Pins of the bench currents: pad, ESD and 100 um of wire
-cp_read  iread  0 0.2p
-cp_ref   iref   0 0.2p
-cp_clamp iclamp 0 0.2p
-cp_bias  ibias  0 0.2p
-
-* Logic through kit inverters (sources carry the complements)
-* One read as the sequencer runs it: the legs on at 20 ns, the
-* preamplifier in reset until the end of SETTLE at 150 ns, one FLUSH cycle,
-* SENSE from 200 ns, strobe at 250 ns and the decision 10 ns later. cds_en
-* is high from mid-SENSE to mid-CAPTURE, as the sequencer's falling-edge
-* register gives it. The dc value of the leg source turns the legs on for
-* the R_ref operating point; each transient starts from its time-zero
-* value, with the legs off.
-vs_clk  s_clk  0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
-vs_rst  s_rst  0 pwl(0 {vdd} 150n {vdd} 150.2n 0)
-vs_leg  s_leg  0 dc 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
-vs_cds  s_cds  0 pwl(0 {vdd} 225n {vdd} 225.2n 0)
-vs_low  s_low  0 {vdd}
-vs_norm s_norm 0 0
-vs_high s_high 0 {vdd}
-xp_clk  clk      s_clk  vbench bench_pin
-xp_rst  amp_rst_n s_rst vbench bench_pin
-xp_leg  leg_en   s_leg  vbench bench_pin
-xp_cds  cds_en   s_cds  vbench bench_pin
-xp_low  tap_low  s_low  vbench bench_pin
-xp_norm tap_norm s_norm vbench bench_pin
-xp_high tap_high s_high vbench bench_pin
-
-* Analog path, without the sequencer
-xcore vdd 0 clk amp_rst_n leg_en cds_en tap_low tap_norm tap_high fuse
-+ iread iref iclamp ibias cmp_q krimar_core
-
-* cmp_q drives a sequencer flop
-xl_cmp l_cmp cmp_q vbench 0 sg13g2_inv_1
-
-* Fuse
-rfuse fuse 0 4k tc1=3.1e-3
+.include include/core_read.inc
 
 * reltol = 1e-3, as in the other whole-path benches: on seeds 1 to 8 at tt
 * and ss_cold, 15 of 16 samples gave the same figure as at 1e-4 and one

@@ -1,0 +1,598 @@
+// -----------------------------------------------------------------------------
+// krimar_seq_tb.sv    sequencer self-checks around the analog path model
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module krimar_seq_tb;
+
+    // -------------------------------------------------------------------------
+    // Constants
+    // -------------------------------------------------------------------------
+
+    localparam real PERIOD      = 50.0;
+    localparam real LOW_RATIO   = 0.75;
+    localparam real NORM_RATIO  = 1.0;
+    localparam real HIGH_RATIO  = 1.5;
+    localparam real INTACT      = 0.02;
+    localparam real OPEN        = 1.0e6;
+    localparam real OPEN_OHM    = 1.0e12;
+    localparam real TOLERANCE   = 0.01;
+    localparam real WATCHDOG_NS = 2.0e6;
+
+    localparam logic [2:0] TAP_LOW  = 3'b001;
+    localparam logic [2:0] TAP_NORM = 3'b010;
+    localparam logic [2:0] TAP_HIGH = 3'b100;
+
+    // -------------------------------------------------------------------------
+    // Pins and supplies
+    // -------------------------------------------------------------------------
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       read_en = 1'b0;
+    logic       margin_en = 1'b0;
+    logic [1:0] tap_sel = 2'b00;
+    logic       cmp_q;
+    logic       leg_en, amp_rst_n, cds_en, tap_low, tap_norm, tap_high;
+    logic       busy, data, data_valid, pass, pass_valid;
+
+    real vdd    = 1.2;
+    real vss    = 0.0;
+    real fuse   = OPEN_OHM;
+    real iread  = 20.0e-6;
+    real iref   = 20.0e-6;
+    real iclamp = 20.0e-6;
+    real ibias  = 10.0e-6;
+
+    always #(PERIOD / 2) clk = !clk;
+
+    krimar_seq dut (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .read_en    (read_en),
+        .margin_en  (margin_en),
+        .tap_sel    (tap_sel),
+        .cmp_q      (cmp_q),
+        .leg_en     (leg_en),
+        .amp_rst_n  (amp_rst_n),
+        .cds_en     (cds_en),
+        .tap_low    (tap_low),
+        .tap_norm   (tap_norm),
+        .tap_high   (tap_high),
+        .busy       (busy),
+        .data       (data),
+        .data_valid (data_valid),
+        .pass       (pass),
+        .pass_valid (pass_valid)
+    );
+
+    krimar_core_model core (
+        .vdd       (vdd),
+        .vss       (vss),
+        .clk       (clk),
+        .amp_rst_n (amp_rst_n),
+        .leg_en    (leg_en),
+        .cds_en    (cds_en),
+        .tap_low   (tap_low),
+        .tap_norm  (tap_norm),
+        .tap_high  (tap_high),
+        .fuse      (fuse),
+        .iread     (iread),
+        .iref      (iref),
+        .iclamp    (iclamp),
+        .ibias     (ibias),
+        .cmp_q     (cmp_q)
+    );
+
+    // -------------------------------------------------------------------------
+    // Check bookkeeping
+    // -------------------------------------------------------------------------
+
+    int checks = 0;
+    int passed = 0;
+
+    task automatic check(input string name, input bit ok);
+        checks++;
+        if (ok) passed++;
+        else    $display("FAIL %s at %0.1f ns", name, $realtime);
+    endtask
+
+    function automatic bit near(input real value, input real target);
+        return value > target - TOLERANCE && value < target + TOLERANCE;
+    endfunction
+
+    function automatic logic [2:0] taps();
+        return {tap_high, tap_norm, tap_low};
+    endfunction
+
+    function automatic bit one_hot(input logic [2:0] value);
+        return value === TAP_LOW || value === TAP_NORM || value === TAP_HIGH;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Monitors
+    // -------------------------------------------------------------------------
+
+    real        valid_rise  = -1.0;
+    real        pass_rise   = -1.0;
+    real        settle_fall = -1.0;
+    real        settle_rise = -1.0;
+    real        legs_rise   = -1.0;
+    real        enable_rise = -1.0;
+
+    real        valid_times[$];
+    logic       valid_data[$];
+    real        pass_times[$];
+    logic       pass_bits[$];
+    logic [2:0] strobe_taps[$];
+    bit         strobe_settled[$];
+    bit         strobe_legs[$];
+    int         tap_faults  = 0;
+    int         busy_falls  = 0;
+
+    // One-hot taps, once a period
+    // Only the first ten wrong periods are printed; each scenario counts them
+    // in its own check.
+    always @(negedge clk)
+        if (!one_hot(taps())) begin
+            tap_faults++;
+            if (tap_faults <= 10)
+                $display("taps not one-hot at %0.1f ns: %b", $realtime, taps());
+        end
+
+    // Valid widths
+    always @(posedge data_valid) valid_rise = $realtime;
+    always @(posedge pass_valid) pass_rise = $realtime;
+
+    always @(negedge data_valid)
+        if (valid_rise >= 0.0) begin
+            check("data_valid_width", near($realtime - valid_rise, PERIOD));
+            valid_rise = -1.0;
+        end
+
+    always @(negedge pass_valid)
+        if (pass_rise >= 0.0) begin
+            check("pass_valid_width", near($realtime - pass_rise, PERIOD));
+            pass_rise = -1.0;
+        end
+
+    // Results, taken mid-pulse on the rising edge
+    always @(posedge clk) begin
+        if (data_valid === 1'b1) begin
+            valid_times.push_back(valid_rise);
+            valid_data.push_back(data);
+        end
+        if (pass_valid === 1'b1) begin
+            pass_times.push_back(pass_rise);
+            pass_bits.push_back(pass);
+        end
+    end
+
+    // Strobes
+    // A strobe is lclk rising, clk with cds_en high. The preamplifier must have
+    // left reset two periods before it after one period in reset, and the legs
+    // must have been on for the four periods ahead of SENSE.
+    always @(negedge amp_rst_n) settle_fall = $realtime;
+    always @(posedge amp_rst_n) settle_rise = $realtime;
+    always @(posedge leg_en)    legs_rise   = $realtime;
+    // Zero-width dips, where one flop of busy falls and another rises on the
+    // same edge, are ordering effects of the simulator and are not counted.
+    always @(negedge busy) begin
+        #0.01;
+        if (busy === 1'b0) busy_falls++;
+    end
+
+    always @(posedge clk)
+        if (cds_en === 1'b1) begin
+            strobe_taps.push_back(taps());
+            strobe_settled.push_back(near($realtime - settle_rise, 2 * PERIOD)
+                                     && near(settle_rise - settle_fall, PERIOD));
+            strobe_legs.push_back(leg_en === 1'b1 && $realtime - legs_rise > 5 * PERIOD - TOLERANCE);
+        end
+
+    // -------------------------------------------------------------------------
+    // Expected reads
+    // -------------------------------------------------------------------------
+
+    logic       expected_margin[$];
+    logic [2:0] expected_tap[$];
+    logic       expected_data[$];
+    logic       expected_pass[$];
+    int    tap_faults_before;
+    int    busy_falls_before;
+
+    function automatic real tap_ratio(input logic [2:0] tap);
+        case (tap)
+            TAP_LOW:  return LOW_RATIO;
+            TAP_HIGH: return HIGH_RATIO;
+            default:  return NORM_RATIO;
+        endcase
+    endfunction
+
+    function automatic logic [2:0] decoded(input logic [1:0] choice);
+        case (choice)
+            2'b01:   return TAP_LOW;
+            2'b10:   return TAP_HIGH;
+            default: return TAP_NORM;
+        endcase
+    endfunction
+
+    task automatic expect_read(input logic margin, input logic [1:0] choice, input real ratio);
+        logic [2:0] tap;
+        tap = margin ? TAP_NORM : decoded(choice);
+        expected_margin.push_back(margin);
+        expected_tap.push_back(tap);
+        expected_data.push_back(ratio > tap_ratio(tap));
+        expected_pass.push_back((ratio > LOW_RATIO) == (ratio > NORM_RATIO)
+                                && (ratio > NORM_RATIO) == (ratio > HIGH_RATIO));
+    endtask
+
+    task automatic begin_scenario();
+        valid_times.delete();
+        valid_data.delete();
+        pass_times.delete();
+        pass_bits.delete();
+        strobe_taps.delete();
+        strobe_settled.delete();
+        strobe_legs.delete();
+        expected_margin.delete();
+        expected_tap.delete();
+        expected_data.delete();
+        expected_pass.delete();
+        tap_faults_before = tap_faults;
+        busy_falls_before = busy_falls;
+    endtask
+
+    // Fuse at ratio x R_ref of the model at its present temperature
+    task automatic set_fuse(input real ratio);
+        fuse = ratio >= OPEN ? OPEN_OHM : ratio * core.r_ref;
+    endtask
+
+    task automatic raise_enable(input real phase);
+        @(posedge clk);
+        #(phase);
+        read_en     = 1'b1;
+        enable_rise = $realtime;
+    endtask
+
+    task automatic wait_idle(input string name);
+        int periods;
+        periods = 0;
+        while (busy !== 1'b0 && periods < 60) begin
+            @(posedge clk);
+            periods++;
+        end
+        check({name, ".busy_falls"}, busy === 1'b0);
+        repeat (2) @(posedge clk);
+        #1;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Judging a scenario
+    // -------------------------------------------------------------------------
+
+    logic [2:0] want_taps[$];
+    real        ratio_list[$];
+
+    task automatic judge(input string name);
+        int         margins;
+        int         j;
+        bit         ok;
+
+        margins = 0;
+        want_taps.delete();
+        foreach (expected_margin[i]) begin
+            if (expected_margin[i]) begin
+                margins++;
+                want_taps.push_back(TAP_NORM);
+                want_taps.push_back(TAP_LOW);
+                want_taps.push_back(TAP_HIGH);
+            end else
+                want_taps.push_back(expected_tap[i]);
+        end
+
+        // Counts
+        check({name, ".valid_count"}, valid_data.size() == expected_data.size());
+        check({name, ".pass_count"}, pass_bits.size() == margins);
+        check({name, ".strobe_count"}, strobe_taps.size() == want_taps.size());
+
+        // Results
+        foreach (expected_data[i])
+            if (i < valid_data.size())
+                check($sformatf("%s.data%0d", name, i), valid_data[i] === expected_data[i]);
+
+        j = 0;
+        for (int i = 0; i < expected_margin.size(); i++)
+            if (expected_margin[i]) begin
+                if (j < pass_bits.size()) begin
+                    check($sformatf("%s.pass%0d", name, i), pass_bits[j] === expected_pass[i]);
+                    if (i < valid_times.size())
+                        check($sformatf("%s.pass_delay%0d", name, i),
+                              near(pass_times[j] - valid_times[i], 8 * PERIOD));
+                end
+                j++;
+            end
+
+        // Analog path drive
+        ok = strobe_taps.size() == want_taps.size();
+        foreach (strobe_taps[i])
+            if (i < want_taps.size() && strobe_taps[i] !== want_taps[i]) ok = 0;
+        check({name, ".strobe_taps"}, ok);
+
+        ok = 1;
+        foreach (strobe_settled[i]) if (!strobe_settled[i]) ok = 0;
+        check({name, ".settle_before_strobe"}, ok);
+
+        ok = 1;
+        foreach (strobe_legs[i]) if (!strobe_legs[i]) ok = 0;
+        check({name, ".legs_before_sense"}, ok);
+
+        check({name, ".taps_one_hot"}, tap_faults == tap_faults_before);
+
+        // Back at rest
+        check({name, ".busy_once"}, busy_falls - busy_falls_before == 1);
+        check({name, ".idle"}, busy === 1'b0 && leg_en === 1'b0 && cds_en === 1'b0
+                                && amp_rst_n === 1'b1 && data_valid === 1'b0
+                                && pass_valid === 1'b0);
+    endtask
+
+    task automatic judge_latency(input string name);
+        if (valid_times.size() > 0) begin
+            check({name, ".latency"}, valid_times[0] - enable_rise <= 6.5 * PERIOD + TOLERANCE
+                                      && valid_times[0] - enable_rise > 5.5 * PERIOD);
+            if (pass_times.size() > 0)
+                check({name, ".pass_latency"}, pass_times[0] - enable_rise <= 14.5 * PERIOD + TOLERANCE);
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Stimulus
+    // -------------------------------------------------------------------------
+
+    // One read on a one-period read_en pulse
+    task automatic pulse_read(input string name, input logic margin, input logic [1:0] choice,
+                              input real ratio, input real phase = 0.1);
+        begin_scenario();
+        set_fuse(ratio);
+        expect_read(margin, choice, ratio);
+        raise_enable(phase);
+        margin_en = margin;
+        tap_sel   = choice;
+        #(PERIOD);
+        read_en = 1'b0;
+        wait_idle(name);
+        judge(name);
+        judge_latency(name);
+    endtask
+
+    // Reads back to back on a held read_en, one for each entry of ratio_list
+    // The fuse changes after the last result of each read, data_valid or
+    // pass_valid, and read_en falls after the last but one.
+    task automatic held_reads(input string name, input logic margin, input logic [1:0] choice);
+        real spacing;
+        int  periods;
+        bit  ok;
+
+        begin_scenario();
+        set_fuse(ratio_list[0]);
+        foreach (ratio_list[i]) expect_read(margin, choice, ratio_list[i]);
+        raise_enable(0.1);
+        margin_en = margin;
+        tap_sel   = choice;
+
+        for (int i = 1; i < ratio_list.size(); i++) begin
+            periods = 0;
+            while ((margin ? pass_bits.size() : valid_data.size()) < i && periods < 40) begin
+                @(posedge clk);
+                periods++;
+            end
+            #10;
+            set_fuse(ratio_list[i]);
+            if (i == ratio_list.size() - 1) read_en = 1'b0;
+        end
+        wait_idle(name);
+        judge(name);
+        judge_latency(name);
+
+        spacing = (margin ? 12 : 4) * PERIOD;
+        ok = valid_times.size() == ratio_list.size();
+        for (int i = 1; i < valid_times.size(); i++)
+            if (!near(valid_times[i] - valid_times[i - 1], spacing)) ok = 0;
+        check({name, ".spacing"}, ok);
+    endtask
+
+    function automatic bit at_reset_values(input logic legs);
+        return leg_en === legs && amp_rst_n === 1'b0 && cds_en === 1'b0
+               && taps() === TAP_NORM && busy === 1'b0 && data === 1'b0
+               && data_valid === 1'b0 && pass === 1'b0 && pass_valid === 1'b0;
+    endfunction
+
+    // Reset mid-read
+    // rst_n is released 1 ns after a rising edge, on the clock edge as the pin
+    // rules ask, without racing the synchroniser in simulation.
+    task automatic reset_read(input string name, input logic margin, input real ratio,
+                              input int delay_periods);
+        int results;
+
+        begin_scenario();
+        set_fuse(ratio);
+        raise_enable(0.1);
+        margin_en = margin;
+        tap_sel   = 2'b00;
+        #(PERIOD);
+        read_en = 1'b0;
+        repeat (delay_periods) @(posedge clk);
+        #(PERIOD / 4);
+        rst_n   = 1'b0;
+        results = valid_data.size() + pass_bits.size();
+        #1;
+        check({name, ".reset_values"}, at_reset_values(1'b0));
+        repeat (2) @(posedge clk);
+        check({name, ".reset_held"}, at_reset_values(1'b0));
+        #1;
+        rst_n = 1'b1;
+        repeat (20) @(posedge clk);
+        #1;
+        check({name, ".no_results"}, valid_data.size() + pass_bits.size() == results);
+        check({name, ".quiet"}, busy === 1'b0 && leg_en === 1'b0 && cds_en === 1'b0
+                                 && amp_rst_n === 1'b1);
+        pulse_read({name, ".next"}, margin, 2'b00, 2.0 - ratio);
+    endtask
+
+    // A second read_en pulse while busy, one period long, at the given
+    // period of the running read (the read enters SETTLE at period 3)
+    task automatic busy_pulse(input string name, input int at_period, input bit must_repeat);
+        int reads;
+
+        begin_scenario();
+        set_fuse(1.1 * LOW_RATIO);
+        raise_enable(0.1);
+        tap_sel   = 2'b01;
+        margin_en = 1'b0;
+        #(PERIOD);
+        read_en = 1'b0;
+        repeat (at_period - 1) @(posedge clk);
+        #0.1;
+        read_en = 1'b1;
+        #(PERIOD);
+        read_en = 1'b0;
+        wait_idle(name);
+
+        reads = valid_data.size();
+        check({name, ".one_or_two_reads"}, reads == 1 || reads == 2);
+        if (must_repeat) check({name, ".read_again"}, reads == 2);
+        repeat (reads > 0 ? reads : 1) expect_read(1'b0, 2'b01, 1.1 * LOW_RATIO);
+        judge(name);
+        judge_latency(name);
+    endtask
+
+    // tap_sel or margin_en moved while busy, at the given period of the read
+    task automatic moved_pins(input string name, input logic margin, input logic [1:0] choice,
+                              input logic new_margin, input logic [1:0] new_choice,
+                              input real ratio, input int at_period);
+        begin_scenario();
+        set_fuse(ratio);
+        expect_read(margin, choice, ratio);
+        raise_enable(0.1);
+        margin_en = margin;
+        tap_sel   = choice;
+        #(PERIOD);
+        read_en = 1'b0;
+        repeat (at_period - 1) @(posedge clk);
+        #0.1;
+        margin_en = new_margin;
+        tap_sel   = new_choice;
+        wait_idle(name);
+        judge(name);
+        judge_latency(name);
+        margin_en = margin;
+        tap_sel   = choice;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Run
+    // -------------------------------------------------------------------------
+
+    initial begin
+        #(WATCHDOG_NS);
+        check("watchdog", 1'b0);
+        $display("checks = %0d", checks);
+        $display("pass_fraction = %0.6f", real'(passed) / checks);
+        $finish;
+    end
+
+    initial begin
+        real          phases[6];
+        int           steps[4];
+        string        tap_names[3];
+        logic [1:0]   choice;
+        real          ratio;
+
+        // Reset from power-up
+        #5;
+        rst_n = 1'b0;
+        #1;
+        check("power_up.reset_values", at_reset_values(1'b0));
+        repeat (3) @(posedge clk);
+        #1;
+        rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        #1;
+        check("power_up.quiet", busy === 1'b0 && leg_en === 1'b0 && amp_rst_n === 1'b1
+                                 && data_valid === 1'b0 && pass_valid === 1'b0);
+
+        // Single reads on every tap_sel code, near each ratio and both orders
+        for (int code = 0; code < 4; code++) begin
+            choice = code;
+            ratio  = tap_ratio(decoded(choice));
+            pulse_read($sformatf("single_%b_0p9", choice), 1'b0, choice, 0.9 * ratio);
+            pulse_read($sformatf("single_%b_1p1", choice), 1'b0, choice, 1.1 * ratio);
+            pulse_read($sformatf("single_%b_0p9_again", choice), 1'b0, choice, 0.9 * ratio);
+            pulse_read($sformatf("single_%b_intact", choice), 1'b0, choice, INTACT);
+            pulse_read($sformatf("single_%b_open", choice), 1'b0, choice, OPEN);
+            pulse_read($sformatf("single_%b_intact_again", choice), 1'b0, choice, INTACT);
+        end
+
+        // Margin reads near each ratio, both orders
+        tap_names = '{"low", "norm", "high"};
+        foreach (tap_names[k]) begin
+            ratio = tap_ratio(k == 0 ? TAP_LOW : k == 1 ? TAP_NORM : TAP_HIGH);
+            pulse_read($sformatf("margin_%s_0p9", tap_names[k]), 1'b1, 2'b00, 0.9 * ratio);
+            pulse_read($sformatf("margin_%s_1p1", tap_names[k]), 1'b1, 2'b00, 1.1 * ratio);
+            pulse_read($sformatf("margin_%s_0p9_again", tap_names[k]), 1'b1, 2'b00, 0.9 * ratio);
+        end
+        pulse_read("margin_intact", 1'b1, 2'b00, INTACT);
+        pulse_read("margin_open", 1'b1, 2'b00, OPEN);
+        pulse_read("margin_intact_again", 1'b1, 2'b00, INTACT);
+
+        // margin_en with tap_sel codes other than normal
+        pulse_read("margin_sel_01", 1'b1, 2'b01, 1.1 * LOW_RATIO);
+        pulse_read("margin_sel_10", 1'b1, 2'b10, 1.1 * HIGH_RATIO);
+
+        // read_en phase against clk
+        phases = '{0.1, 12.5, 24.9, 25.1, 37.5, 49.9};
+        foreach (phases[i]) begin
+            pulse_read($sformatf("phase_%0d", i), 1'b0, 2'b00, i % 2 ? 0.9 : 1.1, phases[i]);
+            pulse_read($sformatf("margin_phase_%0d", i), 1'b1, 2'b00, i % 2 ? 1.65 : 0.675, phases[i]);
+        end
+
+        // Back-to-back reads on a held read_en
+        ratio_list = '{0.9 * LOW_RATIO, 1.1 * LOW_RATIO, OPEN, INTACT, 1.1 * LOW_RATIO, 0.9 * LOW_RATIO};
+        held_reads("held_single_01", 1'b0, 2'b01);
+        ratio_list = '{1.1 * HIGH_RATIO, 0.9 * HIGH_RATIO, INTACT, OPEN};
+        held_reads("held_single_10", 1'b0, 2'b10);
+        ratio_list = '{1.1, 0.9};
+        held_reads("held_single_00", 1'b0, 2'b00);
+        ratio_list = '{1.1 * HIGH_RATIO, 0.9 * LOW_RATIO, 1.1, OPEN, INTACT};
+        held_reads("held_margin", 1'b1, 2'b00);
+
+        // Reset in the middle of a read
+        reset_read("reset_settle", 1'b0, 1.1, 2);
+        reset_read("reset_sense", 1'b0, 0.9, 4);
+        reset_read("reset_capture", 1'b0, 1.1, 5);
+        reset_read("reset_margin_low", 1'b1, 0.9, 8);
+        reset_read("reset_margin_high", 1'b1, 0.675, 13);
+
+        // read_en pulses while busy
+        busy_pulse("busy_pulse_sync", 2, 1'b0);
+        busy_pulse("busy_pulse_settle", 3, 1'b0);
+        busy_pulse("busy_pulse_flush", 4, 1'b1);
+        busy_pulse("busy_pulse_sense", 5, 1'b0);
+        busy_pulse("busy_pulse_capture", 6, 1'b0);
+
+        // tap_sel and margin_en moved while busy
+        for (int at = 3; at <= 6; at++) begin
+            moved_pins($sformatf("moved_tap_%0d", at), 1'b0, 2'b01, 1'b0, 2'b10, 0.9, at);
+            moved_pins($sformatf("moved_margin_on_%0d", at), 1'b0, 2'b10, 1'b1, 2'b10, 1.35, at);
+        end
+        steps = '{3, 7, 11, 14};
+        foreach (steps[i])
+            moved_pins($sformatf("moved_margin_off_%0d", steps[i]), 1'b1, 2'b00, 1'b0, 2'b01, 0.825, steps[i]);
+
+        $display("checks = %0d", checks);
+        $display("pass_fraction = %0.6f", real'(passed) / checks);
+        $finish;
+    end
+
+endmodule

@@ -159,6 +159,44 @@ preamp-dev: netlists
 	    --out $(BUILD)/dev/preamp_dev
 
 # ------------------------------------------------------------------------------
+# Model sweeps, logic benches and the sequencer's flow, run by hand
+# ------------------------------------------------------------------------------
+
+.PHONY: model-sweeps logic-bench flow
+
+model-sweeps:
+	$(PYTHON) -m meas.model_sweep $(BUILD)/model_sweeps
+
+logic-bench: logic
+	signoff sim signoff/krimar.toml sequencer reset --corner tt --out $(BUILD)/logic_bench
+
+flow:
+	flow/run.sh
+
+# ------------------------------------------------------------------------------
+# Datasheet curves, run by hand after a sign-off run
+# ------------------------------------------------------------------------------
+
+PLOTS      := $(BUILD)/plots
+PLOT_LABEL ?= $(error give PLOT_LABEL, the run that made the offset samples)
+
+.PHONY: plots
+
+# The waves and transfer benches are added to the sign-off configuration here,
+# since no row uses them. The offset samples are those of the last sign-off run.
+plots: all model-sweeps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	@mkdir -p $(PLOTS) doc/img
+	printf 'include = "signoff/krimar.toml"\n\n[[bench]]\nname = "waves"\ndeck = "benches/waves.sp"\nminutes = 20\n\n[[bench]]\nname = "transfer"\ndeck = "benches/transfer.sp"\n' \
+	    >$(PLOTS)/plots.toml
+	signoff sim $(PLOTS)/plots.toml waves --corner tt --out $(PLOTS)/waves
+	signoff sim $(PLOTS)/plots.toml transfer --corner $(DEV_CORNERS) -j 2 --out $(PLOTS)/transfer
+	$(PYTHON) scripts/plots.py offset $(BUILD)/signoff/krimar/spec/offset doc/img/offset_histogram.png --label "$(PLOT_LABEL)"
+	$(PYTHON) scripts/plots.py transfer $(PLOTS)/transfer/spec/transfer doc/img/preamp_transfer.png --label "extracted preamplifier, benches/transfer.sp"
+	$(PYTHON) scripts/plots.py waves $(PLOTS)/waves/spec/waves/tt/waves.txt doc/img/read_waves.png --label "extracted preamplifier, benches/waves.sp"
+	$(PYTHON) scripts/plots.py temperature $(BUILD)/model_sweeps/trip_temp.txt doc/img/trip_temperature.png --label "model, tt parameters"
+
+# ------------------------------------------------------------------------------
 # Offset breakdown, mismatch in one block at a time, run by hand
 # ------------------------------------------------------------------------------
 

@@ -193,6 +193,11 @@ def supply_schedule():
     return [Slot(["norm_11"], periods=24, enable=22.0)]
 
 
+def waves_schedule():
+    # A single read of a blown-side fuse, then a margin read that passes.
+    return [Slot(["norm_11"], periods=8, enable=1.0), Slot(["high_11"], margin=True, periods=16, enable=1.0)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path)
@@ -209,6 +214,10 @@ def main(argv=None):
                            [("latency.txt", "v(read_en) v(data_valid)"), pass_table]),
         "supply.sp": deck("supply.sp    supply current during continuous reads", supply_schedule(),
                           [("supply.txt", "idd")]),
+        "waves.sp": deck("waves.sp    waveforms of a read and a margin read for the datasheet", waves_schedule(),
+                         [("waves.txt", "v(clk) v(read_en) v(fuse) v(xdut.xcore.sel) v(xdut.xcore.outp)"
+                                        " v(xdut.xcore.outn) v(xdut.xcore.lclk) v(data_valid) v(data)"
+                                        " v(pass_valid) v(pass)")]),
     }
     for name, text in decks.items():
         (args.folder / name).write_text(text)

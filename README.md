@@ -59,9 +59,11 @@ low. tap_sel and margin_en are taken from the pins when the read starts, two
 or more periods after read_en rises, and must be held until then. A read
 starts again if read_en is still high two periods before the end of the
 current one, so read_en must fall within three periods of its rise for a
-single read. Data comes 6.5 periods after read_en at the worst enable phase
-(325 ns at 20 MHz), in both modes; in a margin read pass follows 8 periods
-later.
+single read. A read_en pulse while busy is high lies outside these rules: it
+is ignored during the synchroniser and SETTLE, and starts one more read when
+it falls in FLUSH, SENSE or CAPTURE. Data comes 6.5 periods after read_en at
+the worst enable phase (325 ns at 20 MHz), in both modes; in a margin read
+pass follows 8 periods later.
 
 ## 2 Results
 

@@ -176,8 +176,23 @@ module krimar_seq (
 
     // Legs and busy
     // busy covers both synchroniser stages, so the legs stay on from a
-    // read_en pulse until its read has finished.
-    assign busy   = read_meta | read_sync | active;
+    // read_en pulse until its read has finished. It is registered from the
+    // next values of those stages and of active, since an OR of the flops
+    // themselves can dip where one falls as another rises on the same edge.
+    logic active_next;
+
+    always_comb begin
+        active_next = active;
+        if (state == IDLE && read_sync)
+            active_next = 1'b1;
+        else if (state == CAPTURE && last_step && !read_sync)
+            active_next = 1'b0;
+    end
+
+    always_ff @(posedge clk or negedge reset_sync)
+        if (!reset_sync) busy <= 1'b0;
+        else             busy <= read_en | read_meta | active_next;
+
     assign leg_en = read_en | busy;
 
 endmodule

@@ -44,3 +44,9 @@ modes, on the schematic netlists with the sequencer as transistors (CI run of
   it. The sequencer now holds the preamplifier in reset for the SETTLE cycle
   of every read and margin step (output amp_rst_n), and margin steps start
   with SETTLE as well. A margin read takes two periods more for pass.
+- busy was the OR of read_meta, read_sync and active. On a one-period read_en
+  pulse, read_meta falls as read_sync rises on one edge, and read_sync falls
+  as active rises on the next, so busy, and leg_en with it, could dip for a
+  gate delay (sequencer testbench, pulse cases). busy is now a register fed
+  with the next values of the three, so it keeps its timing and cannot dip.
+  The sequencer has 25 flip-flops in place of 24.

@@ -83,7 +83,9 @@ estimated wire loads, since no block is drawn yet.
        (eight beyond 1.4 mV) after an operating point in one ngspice
        session (see L4); tap cases run back to back.
      - The run-time section of the README records the measured bench and
-       CI times.
+       CI times. CI takes 33 to 35 minutes against its aim of 30; the
+       simulator settings tried are in the bench notes, and the aim is on
+       the pending list (ci_time).
    * - R8
      - Summing nodes at 0.30 V and outputs at 0.35 V cannot both hold in a
        unity-gain reset.
@@ -150,16 +152,18 @@ short form with what was done.
      - serious
      - busy is a pin; read_en may rise, and tap_sel and margin_en may change,
        only while busy is low.
-     - Benches ``taps`` and ``read`` keep the rule; the sequencer's own
-       bench is not built yet (signoff/pending).
+     - Benches ``taps`` and ``read`` keep the rule; bench ``sequencer``
+       (row sequencer_bench) pulses read_en while busy is high and holds it
+       for back-to-back reads on the RTL around the real-number model.
    * - M5
      - tap_sel or margin_en raised with read_en can be synchronised one
        cycle later than read_en.
      - serious
      - Only read_en is synchronised; tap_sel and margin_en are taken from
        the pins when the read starts, two or more periods later.
-     - Bench ``taps`` changes tap_sel with the rise of read_en; the
-       sequencer's own bench is not built yet (signoff/pending).
+     - Bench ``taps`` changes tap_sel with the rise of read_en; bench
+       ``sequencer`` changes tap_sel and margin_en while busy is high and
+       checks that the running read keeps its tap.
 
 3 Review of the first cut
 =========================
@@ -238,8 +242,8 @@ it, and the other blocks as schematics with their estimated wire loads.
        on seeds 1 to 8, and a longer strobe lead without mismatch. None lowered the worst figure, and none is taken. Runs without mismatch place the corner
        spread of the systematic part inside the preamplifier with its
        clocks, not in the legs or the latch kickback.
-     - Rows offset and offset_stretch on the extracted preamplifier (CI run
-       on commit 8c71d32): -2.23 mV at ff_hot, so the 3 mV limit holds by
+     - Rows offset and offset_stretch on the extracted preamplifier (CI runs
+       on commits 8c71d32 and 8b35f3f): -2.23 mV at ff_hot, so the 3 mV limit holds by
        0.77 mV and the stretch is missed at three corners. Trials and runs
        without mismatch in the preamplifier notes, section 6.1.
    * - L6
@@ -259,3 +263,37 @@ it, and the other blocks as schematics with their estimated wire loads.
        benches are make targets (``legs-dev``, ``strongarm-dev``,
        ``preamp-dev``).
      - Bench notes and README.
+
+4 Planted faults
+================
+
+Each planted fault is a patch that ``signoff`` applies to a copy of the
+project, and a slip that a designer could make. The table below gives each
+with the row or check that catches it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - replica_rx_narrow
+     - R_x of the clamp replica drawn 1 um wide in place of 3 um, which
+       triples it and lifts the clamp knee near 0.4 V.
+     - Row fuse_voltage (bench ``clamp``, ff_hot and ff_hot_rwcs).
+   * - high_tap_one_unit_low
+     - The high tap switch joined to the fifth ladder unit, so the high tap
+       ratio falls from 1.5 to 1.25. It moves the high tap ratio that the
+       model bench characterises.
+     - Row tap_ratio_high_error (bench ``tap_ratio``, every corner, nominal
+       devices).
+   * - preamp_sum_via_column
+     - A TopVia2 of the p-half summing column placed one row off, which joins
+       a C2 unit of the n half to the p summing node.
+     - LVS of ``signoff/preamp.toml``.
+   * - tap_decode_swapped
+     - The tap_sel decode of the sequencer written for a tap vector in the
+       order low, normal, high, so 01 selects the high tap and 10 the low.
+     - Row sequencer_bench (bench ``sequencer``).
+

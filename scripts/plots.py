@@ -113,7 +113,8 @@ def plot_offset(folder, out, label):
     corner, mean, sigma, edge = worst_corner(samples)
     plt, fig = figure()
     axis = fig.add_subplot()
-    axis.hist(samples[corner], bins=np.arange(-3.1, 3.2, 0.2), color="0.6", edgecolor="k")
+    # The search ends on odd multiples of 0.1 mV, so the bins are centred there.
+    axis.hist(samples[corner], bins=np.arange(-3.2, 3.3, 0.2), color="0.6", edgecolor="k")
     for x, style in ((mean, "-"), (mean - 3 * sigma, "--"), (mean + 3 * sigma, "--")):
         axis.axvline(x, color="k", linestyle=style, linewidth=0.8)
     for x in (-3, 3):

@@ -1,0 +1,512 @@
+==============================
+Krimar eFuse read path
+==============================
+
+1 Description
+=============
+
+Krimar reads one eFuse of the trim bank of a power-management chip against
+an on-chip rppd reference. It is built on IHP SG13G2 with sg13_lv devices
+only and works from 1.08 to 1.32 V and from -40 to 125 C.
+
+The read is ratiometric. A bench read current flows through the fuse and an
+equal bench reference current through a ladder of rppd units, so the fuse
+node F and the selected tap S carry the same voltage when the fuse
+resistance is the tap ratio times the reference resistor R_ref (4 kOhm).
+The taps sit at 0.75, 1.0 and 1.5 R_ref, and process spread of the rppd
+cancels in the ratio. NMOS source clamps, biased from a replica on rppd,
+hold the fuse below 0.3 V even when it is blown, and a bleeder of 4 R_ref
+from F to S gives an open fuse a defined clamp current.
+
+A fully differential switched-capacitor preamplifier with capacitive-reset
+correlated double sampling compares F with S. Its C1 and C2 are cap_cmim
+units (C1/C2 = 8), its summing-node switches open on advanced phases, so
+their charge is common-mode, and the OTA offset is stored in the reset
+phase. A StrongARM latch with a NOR SR latch decides at the end of the
+amplify phase. A SystemVerilog sequencer runs single reads on the tap chosen
+by the pins, or three-tap margin reads that return a pass bit for the
+production tester. No trim is needed, and the residual offset is taken after
+CDS and referred to the fuse node.
+
+The block diagram is shown below.
+
+::
+
+   iread  iref  iclamp      ibias        clk rst_n read_en margin_en tap_sel[1:0]
+     |      |      |          |            |     |      |       |        |
+   +-v------v------v--+       |         +--v-----v------v-------v--------v--+
+   |    sense_legs    |       |         |        krimar_seq (sg13g2)        +--> data, data_valid
+   | clamps, replica  |<------+---------+ leg_en     cds_en    tap_low/norm/ +--> pass, pass_valid
+   +--+-----------+---+       |         |                      high         +--> busy
+      F           ref_top     |         +----+---------+---------+----------+
+      |           |           |              |         |         |   ^ cmp_q
+    fuse   +------v---------+ |         +----v-----+   |         |   |
+   (bench) |   ref_ladder   | |         | clockgen |   |         |   |
+      |    | 0.75/1.0/1.5,  | |         +----+-----+   |         |   |
+      +--->| bleeder F to S | |       phases |    lclk |         |   |
+      |    +------+---------+ |              v         |         |   |
+      |           S           v    +-----------------+ |   +-----+---+---+
+      +-----------+------>  preamp: capacitive-reset +-+-->| strongarm    |
+                            CDS, C1/C2 = 8, SC CMFB  |     | + NOR SR     |
+                            +------------------------+     +--------------+
+
+The IP is delivered as the SPICE top level ``krimar`` (spice/krimar.spice),
+the xschem leaf schematics, the sequencer RTL with its synthesised netlist,
+the real-number model of the analog path, the Magic layout script of the
+preamplifier and the xschem symbol xschem/krimar.sym, whose pins follow the
+SPICE top level.
+
+2 Pins
+======
+
+The pins of ``krimar`` are listed below in the order of its subcircuit and
+symbol.
+
+======================  ==============  ==================================================================================
+Pin                     Direction       Function
+======================  ==============  ==================================================================================
+vdd, vss                supply          1.08 to 1.32 V
+clk                     input           20 MHz clock
+rst_n                   input           asynchronous reset, low active, released on a clock edge
+read_en                 input           high starts a read; held high, reads repeat back to back
+margin_en               input           high makes each read a three-tap margin read
+tap_sel_1, tap_sel_0    input           tap of a single read: 00 normal (1.0), 01 low (0.75), 10 high (1.5), 11 normal
+fuse                    analog          top of the fuse, whose other end is on vss
+iread, iref, iclamp     analog input    bench currents of 20 uA into the pin
+ibias                   analog input    bench current of 10 uA into the pin
+busy                    output          high from the first synchroniser stage of read_en until the last read ends
+data                    output          1 when the fuse reads above the trip ratio of the tap (blown)
+data_valid              output          high for one period when data is new
+pass                    output          margin read: 1 when the normal, low and high taps agree
+pass_valid              output          high for one period when pass is new
+======================  ==============  ==================================================================================
+
+read_en may rise, and tap_sel and margin_en may change, only while busy is
+low. tap_sel and margin_en are taken from the pins when the read starts, two
+or more periods after read_en rises, and must be held until then. A read
+starts again if read_en is still high two periods before the end of the
+current one, so read_en must fall within three periods of its rise for a
+single read.
+
+3 Operating conditions
+======================
+
+The IP is specified over the conditions below. The bench currents come from
+cascoded PMOS mirrors on a supply of their own, so they are not part of the
+supply current of the IP.
+
+========================================  =====================  ======
+Parameter                                 Range                  Unit
+========================================  =====================  ======
+Supply vdd                                1.08 to 1.32           V
+Temperature                               -40 to 125             C
+Clock frequency                           20                     MHz
+I_read, I_ref, I_clamp                    20                     uA
+I_bias                                    10                     uA
+Fuse resistance                           0.02 R_ref to open
+Fuse temperature coefficient (model)      3.1e-3                 1/K
+========================================  =====================  ======
+
+Every figure of section 4 holds at the four corners below, and the
+mismatch rows hold over their fixed-seed samples.
+
+===============  ========  ======  ===========  ==============================
+Corner           Process   vdd     Temperature  Resistors, capacitors
+===============  ========  ======  ===========  ==============================
+tt               tt        1.20 V  27 C         typical
+ss_cold          ss        1.08 V  -40 C        worst case
+ff_hot           ff        1.32 V  125 C        best case
+ff_hot_rwcs      ff        1.32 V  125 C        resistors worst case,
+                                                capacitors best case
+===============  ========  ======  ===========  ==============================
+
+4 Electrical characteristics
+============================
+
+Every row below was met in the sign-off run that ``.ci/run`` made on a
+clean clone of commit 8b35f3f (``signoff run signoff/krimar.toml``, SIGNOFF
+PASS), except the stretch goal, which is printed and gates nothing. The
+worst figure over the four corners is given with the corner where it fell.
+"Extracted" means that the bench held the drawn preamplifier with its
+extracted capacitance and the other blocks as schematics with estimated wire
+loads; "schematic" means that the bench held no preamplifier. The offset is
+referred to the fuse node as I_read times the error in trip resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 9 6 15 14
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Netlist
+   * - Residual sense offset after CDS at the fuse node, mean plus and minus 3 sigma
+     - -3 to 3
+     - -2.23
+     - mV
+     - ff_hot, 30 samples
+     - extracted
+   * - Residual sense offset, stretch goal (not met)
+     - -1.5 to 1.5
+     - -2.23
+     - mV
+     - ff_hot, 30 samples
+     - extracted
+   * - Fuses at 0.9 and 1.1 R_ref read correctly on the normal tap, both orders
+     - 1
+     - 1
+     -
+     - every corner
+     - extracted
+   * - Intact, open, 0.9 and 1.1 of each tap ratio read correctly on all three taps, both orders
+     - 1
+     - 1
+     -
+     - tt
+     - extracted
+   * - Margin reads return the right data and pass bits for intact, open, 0.9 and 1.1 of the low and high ratios, both orders
+     - 1
+     - 1
+     -
+     - tt
+     - extracted
+   * - Margin read of a fuse above every tap returns pass high
+     - 1
+     - 1
+     -
+     - every corner
+     - extracted
+   * - Read-enable to latched data, 20 MHz clock, worst enable phase
+     - at most 400
+     - 324.7
+     - ns
+     - ss_cold
+     - extracted
+   * - Largest voltage across the fuse, intact to open, during reads
+     - at most 0.3
+     - 0.260
+     - V
+     - ff_hot_rwcs
+     - schematic
+   * - Preamplifier differential phase margin in the reset phase
+     - at least 60
+     - 116.0
+     - deg
+     - ss_cold
+     - extracted
+   * - Preamplifier CMFB loop phase margin in the reset phase
+     - at least 60
+     - 107.0
+     - deg
+     - ss_cold
+     - extracted
+   * - Preamplifier common-mode loop phase margin while held in reset by rst_n
+     - at least 60
+     - 73.8
+     - deg
+     - ss_cold
+     - extracted
+   * - Clamp gate buffer phase margin, loaded by the clamp gates
+     - at least 60
+     - 66.2
+     - deg
+     - ff_hot
+     - schematic
+   * - Output common mode at the first strobe after power-up, against its final value
+     - at most 20
+     - 8.64
+     - mV
+     - ff_hot_rwcs
+     - extracted
+   * - Supply current during continuous reads, bench currents excluded
+     - at most 150
+     - 119.8
+     - uA
+     - tt
+     - extracted
+   * - Model against transistor trip ratio, largest over the three taps
+     - at most 2
+     - 0.80
+     - %
+     - ss_cold
+     - model and extracted
+   * - Low tap ratio against the normal tap, nominal devices
+     - -0.5 to 0.5
+     - 0.028
+     - %
+     - ff_hot
+     - schematic
+   * - High tap ratio against the normal tap, nominal devices
+     - -0.5 to 0.5
+     - -0.033
+     - %
+     - ff_hot
+     - schematic
+   * - Sigma of the low tap ratio
+     - at most 0.3
+     - 0.087
+     - %
+     - tt, 30 samples
+     - schematic
+   * - Sigma of the high tap ratio
+     - at most 0.3
+     - 0.070
+     - %
+     - tt, 30 samples
+     - schematic
+   * - StrongARM input offset sigma at the preamplifier output common mode
+     - at most 3
+     - 2.65
+     - mV
+     - ff_hot, 20 samples
+     - schematic
+   * - Mean StrongARM input offset (printed only)
+     - -1 to 1
+     - 0.39
+     - mV
+     - ff_hot, 20 samples
+     - schematic
+   * - Gap from the fall of phi1 to the rise of phi2
+     - 0.5 to 3
+     - 0.923
+     - ns
+     - ff_hot
+     - schematic
+   * - Gap from the fall of phi2 to the rise of phi1
+     - 0.5 to 3
+     - 0.923
+     - ns
+     - ff_hot
+     - schematic
+   * - Same two gaps, every mismatch sample
+     - 0.5 to 3
+     - 0.909
+     - ns
+     - ff_hot, 10 samples
+     - schematic
+   * - phi1a and phi2a fall ahead of phi1 and phi2
+     - at least 0.3
+     - 0.424
+     - ns
+     - ff_hot
+     - schematic
+   * - Same two advances, every mismatch sample
+     - at least 0.3
+     - 0.402
+     - ns
+     - tt, 10 samples
+     - schematic
+   * - lclk rises ahead of the fall of phi2
+     - at least 0.5
+     - 1.458
+     - ns
+     - ff_hot
+     - schematic
+   * - Same lead, every mismatch sample
+     - at least 0.5
+     - 1.446
+     - ns
+     - ff_hot, 10 samples
+     - schematic
+   * - Self-checks passed by the sequencer testbench (1174 checks)
+     - 1
+     - 1
+     -
+     - nominal model
+     - RTL and model
+   * - Sequencer output bits known after reset (1496 bits)
+     - 1
+     - 1
+     -
+     - zero delay
+     - RTL and cells
+   * - Detailed-route violations of the sequencer
+     - 0
+     - 0
+     -
+     -
+     - routed sequencer
+   * - Setup slack of the sequencer, slow corner, 5 % derate
+     - at least 0
+     - 4.33
+     - ns
+     - slow
+     - routed sequencer
+   * - Hold slack of the sequencer, slow corner
+     - at least 0
+     - 0.341
+     - ns
+     - slow
+     - routed sequencer
+   * - Setup slack of the sequencer, fast corner
+     - at least 0
+     - 4.72
+     - ns
+     - fast
+     - routed sequencer
+   * - Hold slack of the sequencer, fast corner
+     - at least 0
+     - 0.111
+     - ns
+     - fast
+     - routed sequencer
+
+The offset figures of that run by corner are given below in mV at the fuse
+node, 30 samples each.
+
+=============  ======  ======  ===================  ===================
+Corner         Mean    Sigma   Mean minus 3 sigma   Mean plus 3 sigma
+=============  ======  ======  ===================  ===================
+tt             -0.08   0.47    -1.49                1.33
+ss_cold        0.34    0.50    -1.16                1.84
+ff_hot         -0.75   0.49    -2.23                0.72
+ff_hot_rwcs    0.01    0.51    -1.51                1.52
+=============  ======  ======  ===================  ===================
+
+The drawn preamplifier alone (``signoff run signoff/preamp.toml``, same
+clone) has zero DRC errors, matches its schematic in LVS, and keeps a
+reset-phase margin of 116.0 degrees at ss_cold.
+
+5 Timing
+========
+
+The sequencer is a Moore machine on the rising clk edge. read_en passes a
+two-flop synchroniser, and each read or margin step then runs the four
+states below. The phases of the preamplifier run from clk whenever rst_n is
+high: phi1 (reset and sample) while clk is high, phi2 (amplify) while clk is
+low.
+
+=========  ========  ==============================================================
+State      Length    Action
+=========  ========  ==============================================================
+SETTLE     1 period  taps switched, preamplifier held in reset (amp_rst_n low)
+FLUSH      1 period  one CDS cycle on the new inputs, which clears the last read
+SENSE      1 period  the CDS cycle that is decided; cds_en rises at its falling edge
+CAPTURE    1 period  lclk strobes at its rising edge; cmp_q is taken at its falling
+                     edge, and data or the margin step's bit is registered
+=========  ========  ==============================================================
+
+A margin read runs these states on the normal tap, then on the low tap and
+then on the high tap. data and data_valid come after the normal tap, as in a
+single read, and pass and pass_valid after the high tap. The legs are on
+from the rise of read_en (leg_en is read_en or busy), so the fuse node has
+settled for at least four periods when SENSE samples it.
+
+The timing of a read at 20 MHz is given below from the sequencer's design.
+The measured latency is the read_latency row of section 4.
+
+=====================================================  =======  ===========
+Interval                                               Periods  At 20 MHz
+=====================================================  =======  ===========
+read_en to data_valid, worst enable phase              6.5      325 ns
+data_valid to pass_valid, margin read                  8        400 ns
+read_en to pass_valid, margin read, worst phase        14.5     725 ns
+Back-to-back single reads, read_en held                4        200 ns
+Back-to-back margin reads, read_en held                12       600 ns
+=====================================================  =======  ===========
+
+The waveforms of a single read and a margin read are shown in section 6.
+
+6 Typical curves
+================
+
+The curves below come from the runs named under each. "Extracted" means
+the drawn preamplifier with the capacitance that signoff extracts from it,
+and the other blocks as schematics with estimated wire loads.
+
+.. figure:: img/offset_histogram.png
+   :width: 70%
+
+   Offset at the fuse node over 30 mismatch samples at the corner with the
+   worst mean plus or minus 3 sigma (extracted, CI run on commit 8b35f3f).
+
+.. figure:: img/preamp_transfer.png
+   :width: 70%
+
+   Preamplifier differential output at the strobe against the fuse-node
+   input of a read, at the four corners without mismatch (extracted,
+   benches/transfer.sp through ``make plots``). The input is I_read times
+   the fuse resistance less the trip resistance, so the slope holds the
+   bleeder's attenuation of 1.5.
+
+.. figure:: img/read_waves.png
+   :width: 85%
+
+   A single read of a fuse at 1.1 R_ref on the normal tap, then a margin
+   read of a fuse at 1.65 R_ref, from power-up at tt (extracted,
+   benches/waves.sp through ``make plots``). The fuse node and the selected
+   tap follow the taps of the margin read, and pass rises since all three
+   taps read 1.
+
+.. figure:: img/trip_temperature.png
+   :width: 70%
+
+   Trip ratio of each tap over temperature, from the real-number model with
+   its tt parameters (``make model-sweeps``). The model holds temperature
+   only in R_ref, which cancels in the ratio, so the curves are flat; the
+   transistor trip ratios are compared with the model at the corner
+   temperatures by the row model_trip_ratio.
+
+7 Layout
+========
+
+The preamplifier, with its OTA, common-mode feedback, C1, C2 and hold
+capacitors and its switches, is drawn by one Magic script
+(scripts/layout/preamp.tcl) from the kit's device generators and extracted
+for capacitance. Every bench of the read path simulates that extracted
+netlist. The C1, C2 and hold units of both halves form one common-centroid
+array inside a ring of dummy units, the input pair, cascodes and loads are
+interdigitated, and the two halves mirror each other. The cell measures
+105.5 um x 149.9 um.
+
+.. figure:: img/preamp_layout.png
+   :width: 60%
+
+   Layout of the preamplifier (make layout-plot).
+
+The drawn preamplifier passes signoff's DRC and LVS (``signoff run
+signoff/preamp.toml``). Two rules of the kit are also measured by the
+project's own script (make layout-rules), which gates nothing. The figures
+below are from that script on the layout of the same commit.
+
+==========================================  ==============  ================
+Rule                                        Limit (um)      Found (um)
+==========================================  ==============  ================
+LU.b, N+ outside NWell to a substrate tie   at most 20      1.926
+Space beside a wide line, Metal2 to Metal3  at least 0.24   no neighbour
+                                                            within 2.4
+Space beside a wide line, Metal5            at least 0.24   0.370
+Metal1, Metal4, TopMetal2 wide lines                        none in the cell
+==========================================  ==============  ================
+
+The sense legs, the ladder, the latch and the clock generator are not drawn
+yet. Their schematics carry estimated wire loads, and so does the top level.
+
+8 What was not run
+==================
+
+The items below were not run, or are not met, and are stated as such.
+
+- Noise. ngspice's devices are silent in a transient, and no .noise run of
+  the preamplifier has been made. The plan's hand estimate of kT/C noise on
+  C1 at 125 C is about 0.3 mV rms at the input, which is not part of the
+  offset figure.
+- Layout beyond the preamplifier. The sense legs, the ladder, the latch,
+  the clock generator and the top level are schematics with estimated wire
+  loads. The sequencer is routed by the OpenROAD flow, but the transistor
+  benches use its synthesised netlist without wiring, and the flow's LVS
+  fails as installed, so the routed sequencer has no LVS.
+- Offset stretch. The 1.5 mV stretch limit is met at tt only (section 4);
+  the attempts are in the preamplifier notes, section 6.1.
+- Mismatch in the functional rows. The read, taps, margin, latency and
+  supply benches run without mismatch. Mismatch is sampled by the offset
+  row and by the latch, clock generator and tap-ratio rows.
+- Temperature between the corners. Transistor benches run at -40, 27 and
+  125 C only. Trip ratios between them come from the model.
+- Model offset. The model trips 0.1 to 0.8 % of the ratio below the
+  transistors at every tap and corner (model notes); its source has not
+  been traced.
+- CI time. A whole sign-off run takes 33 to 35 minutes against the aim of
+  30 (README, section 6).

@@ -13,6 +13,9 @@ reads on the tap chosen by pins, or three-tap margin reads that return a pass
 bit. The preamplifier is drawn in Magic, and every bench simulates its
 extracted netlist; the other blocks are still schematics.
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions,
+electrical characteristics, timing and typical curves, and what was not run.
+
 ```
  iread  iref  iclamp        ibias          clk rst_n read_en margin_en tap_sel[1:0]
    |      |      |            |              |     |      |       |        |
@@ -69,14 +72,14 @@ pass follows 8 periods later.
 
 The table below is the specification table that `signoff run
 signoff/krimar.toml` (signoff 1.6c) wrote in `.ci/run` on a clean clone of
-commit 8c71d32, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and
+commit 8b35f3f, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and
 fixed-seed mismatch samples for the rows that have them; the last column is
 added here. The preamplifier is drawn, and every bench that holds it
 simulated its extracted netlist (capacitance only). The other blocks are
 schematics with estimated wire loads, and for that reason signoff marks
-every row "on the schematic". The run ended SIGNOFF OPEN: every row that
-failed is a row whose bench is not built yet, listed in signoff/pending.
-The last sixteen rows are the project's own.
+those rows "on the schematic". The run ended SIGNOFF PASS, with the stretch
+goal of the offset missed, which gates nothing. The last eighteen rows are
+the project's own. The datasheet gives the same figures by block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -92,14 +95,14 @@ The last sixteen rows are the project's own.
 | Preamplifier common-mode loop phase margin while the preamplifier is held in reset by rst_n, outputs tied to the CMFB gate | at least 60 | 73.755 | deg | ss_cold | 73.755 | 101.82 | met on the schematic | extracted preamplifier, other blocks schematic |
 | Phase margin of the clamp gate buffer loop of the sense legs, loaded by the clamp gates | at least 60 | 66.23 | deg | ff_hot | 66.23 | 91.8 | met on the schematic | schematic |
 | Average supply current during continuous reads, bench read, reference and bias currents excluded | at most 150 | 119.81 | uA | tt | 119.81 | 119.81 | met on the schematic | extracted preamplifier, other blocks schematic |
-| Largest difference between model and transistor trip ratio over the three taps | at most 2 |  | % |  |  |  | not measured | not built |
-| Share of self-checks passed by the sequencer testbench | at least 1 |  |  |  |  |  | not measured | not built |
-| Share of sequencer output bits known after reset | at least 1 |  |  |  |  |  | not measured | not built |
-| Detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured | not built |
-| Setup slack of the routed sequencer, slow corner | at least 0 |  | ns |  |  |  | not measured | not built |
-| Hold slack of the routed sequencer, slow corner | at least 0 |  | ns |  |  |  | not measured | not built |
-| Setup slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured | not built |
-| Hold slack of the routed sequencer, fast corner | at least 0 |  | ns |  |  |  | not measured | not built |
+| Largest difference between model and transistor trip ratio over the three taps | at most 2 | 0.7979 | % | ss_cold | 0.2516 | 0.7979 | met on the schematic | model against the extracted preamplifier and schematics |
+| Share of self-checks passed by the sequencer testbench | at least 1 | 1 |  | tt | 1 | 1 | met | sequencer RTL and model |
+| Share of sequencer output bits known after reset | at least 1 | 1 |  | tt | 1 | 1 | met | sequencer RTL and synthesised cells |
+| Detailed-route violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
+| Setup slack of the routed sequencer, slow corner | at least 0 | 4.3323 | ns | tt | 4.3323 | 4.3323 | met | routed sequencer |
+| Hold slack of the routed sequencer, slow corner | at least 0 | 0.3409 | ns | tt | 0.3409 | 0.3409 | met | routed sequencer |
+| Setup slack of the routed sequencer, fast corner | at least 0 | 4.7214 | ns | tt | 4.7214 | 4.7214 | met | routed sequencer |
+| Hold slack of the routed sequencer, fast corner | at least 0 | 0.1109 | ns | tt | 0.1109 | 0.1109 | met | routed sequencer |
 | Preamplifier output common mode at the first strobe after the earliest reset release from power-up, against its final value | at most 20 | 8.6428 | mV | ff_hot_rwcs | 0.061812 | 8.6428 | met on the schematic | extracted preamplifier, other blocks schematic |
 | Gap from the fall of phi1 to the rise of phi2 | at least 0.5, at most 3 | 0.9232 | ns | ff_hot | 0.9232 | 1.6493 | met on the schematic | schematic |
 | Gap from the fall of phi2 to the rise of phi1 | at least 0.5, at most 3 | 0.9231 | ns | ff_hot | 0.9231 | 1.6492 | met on the schematic | schematic |
@@ -113,6 +116,8 @@ The last sixteen rows are the project's own.
 | phi1a falls ahead of phi1, every mismatch sample | at least 0.3 | 0.4016 | ns | tt sample 8 | 0.4016 | 0.54577 | met on the schematic | schematic |
 | phi2a falls ahead of phi2, every mismatch sample | at least 0.3 | 0.40558 | ns | tt sample 5 | 0.40558 | 0.51829 | met on the schematic | schematic |
 | lclk rises ahead of the fall of phi2, every mismatch sample | at least 0.5 | 1.4461 | ns | ff_hot sample 5 | 1.4461 | 2.0398 | met on the schematic | schematic |
+| Low tap ratio (0.75) against the same ladder's normal tap, nominal devices | at least -0.5, at most 0.5 | 0.027829 | % | ff_hot | 3.833e-05 | 0.027829 | met on the schematic | schematic |
+| High tap ratio (1.5) against the same ladder's normal tap, nominal devices | at least -0.5, at most 0.5 | -0.032823 | % | ff_hot | -0.032823 | -0.00011499 | met on the schematic | schematic |
 | Sigma of the low tap ratio (0.75) against the same ladder's normal tap | at most 0.3 | 0.086621 | % | tt, sigma of 30 samples | 0.086621 | 0.086621 | met on the schematic | schematic |
 | Sigma of the high tap ratio (1.5) against the same ladder's normal tap | at most 0.3 | 0.07034 | % | tt, sigma of 30 samples | 0.07034 | 0.07034 | met on the schematic | schematic |
 | The margin read of the latency bench, a fuse above every tap, returns pass high | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted preamplifier, other blocks schematic |
@@ -131,8 +136,9 @@ are in the preamplifier notes, section 6.
 
 `signoff run signoff/preamp.toml` on the same clone ends SIGNOFF PASS: DRC
 clean, LVS matched, and the reset-phase margin of the extracted preamplifier
-alone 116.0 degrees at ss_cold (limit 60). Rows that are not built yet are
-listed in signoff/pending, with their reasons.
+alone 116.0 degrees at ss_cold (limit 60). Every row of the specification
+has a running bench. signoff/pending holds the CI-time aim and one finding of
+the sequencer testbench that is not mended yet, with their reasons.
 
 ## 3 Use
 
@@ -154,12 +160,17 @@ are kept in the design notes.
 | `make offset-breakdown` | the offset bench with mismatch in one block or device group at a time (preamplifier notes) |
 | `make layout-plot`, `layout-rules`, `layout-coupling` | the layout picture, the LU.b and wide-line spacing figures, and the summing-node coupling table (layout notes) |
 | `make legs-dev`, `strongarm-dev`, `preamp-dev` | the development benches of the sense legs, the latch and the preamplifier |
+| `make model-sweeps` | the real-number model's trip ratio of each tap over -40 to 125 C and its margin reads over fuse ratios 0.5 to 2 (model notes) |
+| `make logic-bench`, `flow` | the sequencer's testbench and reset test, and the sequencer through the OpenROAD flow |
+| `make plots PLOT_LABEL=...` | the datasheet's curves, from the last sign-off run, the waves and transfer benches and the model sweep |
 
 ## 4 Tools
 
-The project needs the machine's EDA tools (ngspice, xschem, Magic and Yosys
-with read_slang) and the IHP SG13G2 kit under `PDK_ROOT`, plus Python 3 with
-numpy and pytest, and KLayout's Python module (`PYTHON_EXE`). It also needs
+The project needs the machine's EDA tools (ngspice, xschem, Magic, Yosys
+with read_slang, Icarus Verilog, and OpenROAD with its stock flow under
+`FLOW_HOME`) and the IHP SG13G2 kit under `PDK_ROOT`, plus Python 3 with
+numpy and pytest, and KLayout's Python module (`PYTHON_EXE`). `make plots`
+also needs matplotlib. It also needs
 `signoff`, the sign-off command of this machine: it extracts the drawn
 preamplifier, runs its DRC and LVS, simulates every bench at every corner and
 mismatch sample that the locked limits name, and judges each row. Only a last
@@ -170,52 +181,58 @@ that failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics (sense_legs, ref_ladder, preamp, strongarm, clockgen) and the project's MOSFET symbols |
+| `xschem/` | leaf schematics (sense_legs, ref_ladder, preamp, strongarm, clockgen), the project's MOSFET symbols and the top-level symbol krimar.sym |
 | `spice/` | the hand-written top level, krimar_core (analog path) and krimar (with the sequencer) |
 | `rtl/` | the sequencer, krimar_seq.sv |
-| `scripts/` | schematic generators, synthesis script, the writer of the sequencer's SPICE, the generator of the whole-path decks, the mismatch-split netlist writer |
+| `model/` | the real-number model of the analog path, krimar_core_model.sv |
+| `tb/` | the sequencer's testbench and its reset test |
+| `flow/` | the OpenROAD flow settings, constraints and run script of the sequencer |
+| `scripts/` | schematic generators, synthesis script, the writer of the sequencer's SPICE, the generator of the whole-path decks, the mismatch-split netlist writer, the datasheet's plots |
 | `scripts/layout/` | the Magic script of the preamplifier, its EXTBlock pass, plot, coupling and kit-rule scripts |
-| `benches/` | ngspice decks, one for each figure |
-| `meas/` | measurement scripts that the benches run after ngspice |
+| `benches/` | ngspice decks, one for each figure; `model/` holds the decks and searches of the model bench, `logic/` the scripts of the logic benches |
+| `meas/` | measurement scripts that the benches run after ngspice, the model bench and the flow's report reader |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/`, `sweeps/` | configurations that run outside CI: crossings and the offset breakdown |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet, design review, design notes and the datasheet's pictures |
 | `tests/` | pytest tests, test cases and planted faults |
 
 ## 6 Run times
 
-The times below were measured in the same clean-clone run, on 8 cores with
-one ngspice thread a run, every bench that holds the preamplifier on its
-extracted netlist. A bench's time is that of one run at tt, taken from its
-run folder, with the other runs of the sign-off sharing the machine.
+The times below were measured in the clean-clone run on commit 8b35f3f, on
+8 cores with one ngspice thread a run, every bench that holds the
+preamplifier on its extracted netlist. A bench's time is that of one run at
+tt, taken from its run folder, with the other runs of the sign-off sharing
+the machine.
 
 | Run | Time |
 |---|---|
-| offset, one mismatch sample (operating point and 4 reads of 260 ns; 8 reads for 3 of the 120) | 52 s mean over 120 samples (46 to 99 s) |
-| margin (8 margin reads back to back, 5.5 us) | 1145 s |
-| taps (15 reads back to back, 4.1 us) | 862 s |
-| read (4 reads, 2.1 us) | 451 s |
-| latency (single and margin read, 1.9 us) | 400 s |
-| supply (continuous reads, 1.7 us) | 341 s |
-| stability, clockgen, clamp | 55 s, 26 s, 4 s |
-| buffer, latch_offset, clock_phases, tap_ratio, one run | under 6 s each |
-| `signoff run signoff/krimar.toml`, all corners, samples and the planted fault | 1960 s wall |
-| `signoff run signoff/preamp.toml` | 60 s wall |
-| `.ci/run` as a whole | 2029 s wall (33.8 min) |
+| offset, one mismatch sample (operating point and 4 reads of 260 ns; 8 reads for 3 of the 120) | 53 s mean over 120 samples (47 to 102 s) |
+| margin (8 margin reads back to back, 5.5 us) | 1153 s |
+| taps (15 reads back to back, 4.1 us) | 910 s |
+| read (4 reads, 2.1 us) | 458 s |
+| latency (single and margin read, 1.9 us) | 423 s |
+| supply (continuous reads, 1.7 us) | 360 s |
+| model (block characterisation, model and transistor trip search on three taps) | 197 s |
+| flow (sequencer through OpenROAD to detailed routing, one thread) | 77 s |
+| stability, clockgen, clamp | 56 s, 27 s, 5 s |
+| sequencer, reset, buffer, latch_offset, clock_phases, tap_ratio, one run | under 6 s each |
+| `signoff run signoff/krimar.toml`, all corners, samples and the three planted faults | 1985 s wall |
+| `signoff run signoff/preamp.toml` | 54 s wall |
+| `.ci/run` as a whole | 2047 s wall (34.1 min) |
 
-CI misses its aim of 30 minutes by about 4 minutes. signoff ran the 120
-offset samples first, on all 8 cores, for about 13 minutes, and the margin
-bench, the longest single run, started only then and set the end of the run
-19 minutes later. The runs started in the order of the rows of the locked
-limits, where the offset rows come first; in that run the margin bench was
-listed first among the benches of signoff/krimar.toml and still started
-after the samples, so the list is back in its earlier order. The CPU time of all runs is about 12,400 s, which 8 cores
-would share in 26 minutes if the margin bench started first. The benches
-that carry the sequencer as kit cells cost about 210 s of CPU a simulated
-microsecond, four to five times the offset bench, which drives the analog
-path without it (about 46 s a microsecond in the same run). The margin,
-taps, read, latency and supply benches hold 46 % of the CPU time, and the
-offset samples 51 %.
+CI misses its aim of 30 minutes by about 4 minutes. signoff starts the runs
+in the order of the rows of the locked limits, where the offset rows come
+first, so the 120 offset samples held all 8 cores for the first 13 minutes,
+and the margin bench, the longest single run, started only then and set the
+end of the run 19 minutes later. The order of the benches in
+signoff/krimar.toml does not change this. The model, sequencer, reset and
+flow benches ran beside the margin bench and did not lengthen the run. The
+CPU time of all runs is about 13,800 s, which 8 cores would share in
+29 minutes if the margin bench started first. The benches that carry the
+sequencer as kit cells cost about 210 s of CPU a simulated microsecond,
+four to five times the offset bench, which drives the analog path without
+it. The margin, taps, read, latency and supply benches hold 43 % of the CPU
+time, and the offset samples 47 %.
 
 The settings of ngspice that would shorten a simulated microsecond either
 moved the offset figures or stopped a deck with timestep too small (bench

@@ -168,7 +168,7 @@ count and the number of Newton iterations.
 | offset, tt sample 1, operating point and 4 reads | 3880 (820 rejected) | 18128 | 1373 | 45 s | 40 s |
 
 An iteration costs 12 ms with the sequencer and 2.2 ms without it. The
-sequencer is 1066 kit transistors, 768 of them in its 24 flip-flops, about
+sequencer of that commit is 1066 kit transistors, 768 of them in its 24 flip-flops, about
 two thirds of the devices of a whole-path bench. Within a read the time
 points fall at 5 a nanosecond between clock edges, where the largest step
 of 1 ns holds, and at about 47 around each of the two clk edges of a

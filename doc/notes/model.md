@@ -62,7 +62,7 @@ Every parameter is a plusarg of the same name. The defaults are the tt values of
 | swing | 0.66 | V | output limit |
 | latch_offset | 0 | V | V_latch at the latch input, positive favours 1 |
 
-The one-cycle gain and the memory describe the transistors better than the architecture's 0.17: the fit over cycles 2 to 5 of a 3 mV step gives a memory of 0.42 to 0.44 and a settled gain G / (1 - m) of 12.4 to 13.4 over the four corners.
+A memory of 0.42 replaces the hand estimate of 0.17 a cycle in the preamplifier notes, section 2: the fit over cycles 2 to 5 of a 3 mV step gives a memory of 0.42 to 0.44 and a settled gain G / (1 - m) of 12.4 to 13.4 over the four corners.
 
 ## 4 Characterisation and comparison
 

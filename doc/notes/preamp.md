@@ -39,7 +39,7 @@ In phi2 the same charge gives
     C1 (xv' - S) + C2 (xv' - outp) = Q
     outp = oref + (C1/C2)(F - S) + ((C1 + C2 + Cp)/C2)(xv' - xv)
 
-The n half has F and S exchanged, so outp - outn = 2 (C1/C2)(F - S) = 16 (F - S) when the OTA input does not move between phases. With a finite OTA gain A, xv' - xv = -(outp2 - outp1)/A. In the capacitive reset outp1 is the previous phi2 output, so a linear error is a memory of the last output with the factor k/(1 + k) per cycle, where k = 1/(beta2 A) and beta2 = C2/(C1 + C2 + Cp), about 0.09. At A = 55 this is 0.17 per cycle. The OTA offset cancels because it enters xv and xv' alike.
+The n half has F and S exchanged, so outp - outn = 2 (C1/C2)(F - S) = 16 (F - S) when the OTA input does not move between phases. With a finite OTA gain A, xv' - xv = -(outp2 - outp1)/A. In the capacitive reset outp1 is the previous phi2 output, so a linear error is a memory of the last output with the factor k/(1 + k) per cycle, where k = 1/(beta2 A) and beta2 = C2/(C1 + C2 + Cp), about 0.09. At A = 55 this is 0.17 per cycle. The OTA offset cancels because it enters xv and xv' alike. The model bench fits 0.42 to 0.44 a cycle on the extracted cell over the four corners (model notes, section 3), so more of the last output carries over than this linear estimate gives; the SETTLE reset before every read clears it.
 
 The common mode of the island follows xcm(n) = ((C1 + C2 + Cp) xcm(n-1) + Chold xref)/(C1 + C2 + Cp + Chold), which decays by about 0.84 per cycle. The differential charge that the island keeps after a saturated phase decays by the same factor, which is the subject of section 6.
 

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    datasheet of the Krimar eFuse read path
+.. ----------------------------------------------------------------------------
+
 ==============================
 Krimar eFuse read path
 ==============================
@@ -104,11 +108,12 @@ Clock frequency                           20                     MHz
 I_read, I_ref, I_clamp                    20                     uA
 I_bias                                    10                     uA
 Fuse resistance                           0.02 R_ref to open
-Fuse temperature coefficient (model)      3.1e-3                 1/K
+Fuse temperature coefficient (bench)      3.1e-3                 1/K
 ========================================  =====================  ======
 
-Every figure of section 4 holds at the four corners below, and the
-mismatch rows hold over their fixed-seed samples.
+The rows of section 4 are judged at the four corners below, each at the
+corners that its limit names, and the mismatch rows over their fixed-seed
+samples.
 
 ===============  ========  ======  ===========  ==============================
 Corner           Process   vdd     Temperature  Resistors, capacitors
@@ -124,7 +129,7 @@ ff_hot_rwcs      ff        1.32 V  125 C        resistors worst case,
 ============================
 
 Every row below was met in the sign-off run that ``.ci/run`` made on a
-clean clone of commit 8b35f3f (``signoff run signoff/krimar.toml``, SIGNOFF
+clean clone of commit 24dc2d5 (``signoff run signoff/krimar.toml``, SIGNOFF
 PASS), except the stretch goal, which is printed and gates nothing. The
 worst figure over the four corners is given with the corner where it fell.
 "Extracted" means that the bench held the drawn preamplifier with its
@@ -222,7 +227,7 @@ referred to the fuse node as I_read times the error in trip resistance.
      - extracted
    * - Supply current during continuous reads, bench currents excluded
      - at most 150
-     - 119.8
+     - 120.4
      - uA
      - tt
      - extracted
@@ -330,19 +335,19 @@ referred to the fuse node as I_read times the error in trip resistance.
      - routed sequencer
    * - Setup slack of the sequencer, slow corner, 5 % derate
      - at least 0
-     - 4.33
+     - 4.14
      - ns
      - slow
      - routed sequencer
    * - Hold slack of the sequencer, slow corner
      - at least 0
-     - 0.341
+     - 0.342
      - ns
      - slow
      - routed sequencer
    * - Setup slack of the sequencer, fast corner
      - at least 0
-     - 4.72
+     - 4.64
      - ns
      - fast
      - routed sequencer
@@ -420,7 +425,7 @@ and the other blocks as schematics with estimated wire loads.
    :width: 70%
 
    Offset at the fuse node over 30 mismatch samples at the corner with the
-   worst mean plus or minus 3 sigma (extracted, CI run on commit 8b35f3f).
+   worst mean plus or minus 3 sigma (extracted, CI run on commit 24dc2d5).
 
 .. figure:: img/preamp_transfer.png
    :width: 70%
@@ -490,9 +495,9 @@ yet. Their schematics carry estimated wire loads, and so does the top level.
 The items below were not run, or are not met, and are stated as such.
 
 - Noise. ngspice's devices are silent in a transient, and no .noise run of
-  the preamplifier has been made. The plan's hand estimate of kT/C noise on
-  C1 at 125 C is about 0.3 mV rms at the input, which is not part of the
-  offset figure.
+  the preamplifier has been made. A hand estimate of the kT/C noise sampled
+  on C1 (200 fF a side) at 125 C gives about 0.3 mV rms at the preamplifier
+  input, which is not part of the offset figure.
 - Layout beyond the preamplifier. The sense legs, the ladder, the latch,
   the clock generator and the top level are schematics with estimated wire
   loads. The sequencer is routed by the OpenROAD flow, but the transistor
@@ -508,5 +513,6 @@ The items below were not run, or are not met, and are stated as such.
 - Model offset. The model trips 0.1 to 0.8 % of the ratio below the
   transistors at every tap and corner (model notes); its source has not
   been traced.
-- CI time. A whole sign-off run takes 33 to 35 minutes against the aim of
-  30 (README, section 6).
+- CI time. CI takes 33 to 37 minutes against the aim of 30 (36.5 minutes
+  in the run of section 4), for the reasons given in the run-time section
+  of the repository's front page.

@@ -83,7 +83,7 @@ estimated wire loads, since no block is drawn yet.
        (eight beyond 1.4 mV) after an operating point in one ngspice
        session (see L4); tap cases run back to back.
      - The run-time section of the README records the measured bench and
-       CI times. CI takes 33 to 35 minutes against its aim of 30; the
+       CI times. CI takes 33 to 37 minutes against its aim of 30; the
        simulator settings tried are in the bench notes, and the aim is on
        the pending list (ci_time).
    * - R8
@@ -243,7 +243,7 @@ it, and the other blocks as schematics with their estimated wire loads.
        spread of the systematic part inside the preamplifier with its
        clocks, not in the legs or the latch kickback.
      - Rows offset and offset_stretch on the extracted preamplifier (CI runs
-       on commits 8c71d32 and 8b35f3f): -2.23 mV at ff_hot, so the 3 mV limit holds by
+       on commits 8c71d32 and 24dc2d5): -2.23 mV at ff_hot, so the 3 mV limit holds by
        0.77 mV and the stretch is missed at three corners. Trials and runs
        without mismatch in the preamplifier notes, section 6.1.
    * - L6

@@ -72,7 +72,7 @@ pass follows 8 periods later.
 
 The table below is the specification table that `signoff run
 signoff/krimar.toml` (signoff 1.6c) wrote in `.ci/run` on a clean clone of
-commit 8b35f3f, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and
+commit 24dc2d5, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and
 fixed-seed mismatch samples for the rows that have them; the last column is
 added here. The preamplifier is drawn, and every bench that holds it
 simulated its extracted netlist (capacitance only). The other blocks are
@@ -94,15 +94,15 @@ the project's own. The datasheet gives the same figures by block.
 | Preamplifier common-mode feedback loop phase margin in the reset phase | at least 60 | 107.01 | deg | ss_cold | 107.01 | 109.76 | met on the schematic | extracted preamplifier, other blocks schematic |
 | Preamplifier common-mode loop phase margin while the preamplifier is held in reset by rst_n, outputs tied to the CMFB gate | at least 60 | 73.755 | deg | ss_cold | 73.755 | 101.82 | met on the schematic | extracted preamplifier, other blocks schematic |
 | Phase margin of the clamp gate buffer loop of the sense legs, loaded by the clamp gates | at least 60 | 66.23 | deg | ff_hot | 66.23 | 91.8 | met on the schematic | schematic |
-| Average supply current during continuous reads, bench read, reference and bias currents excluded | at most 150 | 119.81 | uA | tt | 119.81 | 119.81 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Average supply current during continuous reads, bench read, reference and bias currents excluded | at most 150 | 120.44 | uA | tt | 120.44 | 120.44 | met on the schematic | extracted preamplifier, other blocks schematic |
 | Largest difference between model and transistor trip ratio over the three taps | at most 2 | 0.7979 | % | ss_cold | 0.2516 | 0.7979 | met on the schematic | model against the extracted preamplifier and schematics |
 | Share of self-checks passed by the sequencer testbench | at least 1 | 1 |  | tt | 1 | 1 | met | sequencer RTL and model |
 | Share of sequencer output bits known after reset | at least 1 | 1 |  | tt | 1 | 1 | met | sequencer RTL and synthesised cells |
 | Detailed-route violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
-| Setup slack of the routed sequencer, slow corner | at least 0 | 4.3323 | ns | tt | 4.3323 | 4.3323 | met | routed sequencer |
-| Hold slack of the routed sequencer, slow corner | at least 0 | 0.3409 | ns | tt | 0.3409 | 0.3409 | met | routed sequencer |
-| Setup slack of the routed sequencer, fast corner | at least 0 | 4.7214 | ns | tt | 4.7214 | 4.7214 | met | routed sequencer |
-| Hold slack of the routed sequencer, fast corner | at least 0 | 0.1109 | ns | tt | 0.1109 | 0.1109 | met | routed sequencer |
+| Setup slack of the routed sequencer, slow corner | at least 0 | 4.1382 | ns | tt | 4.1382 | 4.1382 | met | routed sequencer |
+| Hold slack of the routed sequencer, slow corner | at least 0 | 0.3417 | ns | tt | 0.3417 | 0.3417 | met | routed sequencer |
+| Setup slack of the routed sequencer, fast corner | at least 0 | 4.6421 | ns | tt | 4.6421 | 4.6421 | met | routed sequencer |
+| Hold slack of the routed sequencer, fast corner | at least 0 | 0.1111 | ns | tt | 0.1111 | 0.1111 | met | routed sequencer |
 | Preamplifier output common mode at the first strobe after the earliest reset release from power-up, against its final value | at most 20 | 8.6428 | mV | ff_hot_rwcs | 0.061812 | 8.6428 | met on the schematic | extracted preamplifier, other blocks schematic |
 | Gap from the fall of phi1 to the rise of phi2 | at least 0.5, at most 3 | 0.9232 | ns | ff_hot | 0.9232 | 1.6493 | met on the schematic | schematic |
 | Gap from the fall of phi2 to the rise of phi1 | at least 0.5, at most 3 | 0.9231 | ns | ff_hot | 0.9231 | 1.6492 | met on the schematic | schematic |
@@ -198,41 +198,42 @@ that failed is on the pending list.
 
 ## 6 Run times
 
-The times below were measured in the clean-clone run on commit 8b35f3f, on
+The times below were measured in the clean-clone run on commit 24dc2d5, on
 8 cores with one ngspice thread a run, every bench that holds the
 preamplifier on its extracted netlist. A bench's time is that of one run at
 tt, taken from its run folder, with the other runs of the sign-off sharing
-the machine.
+the machine. The run on commit 8b35f3f took 2047 s in all, with the same
+benches about 10 % quicker.
 
 | Run | Time |
 |---|---|
-| offset, one mismatch sample (operating point and 4 reads of 260 ns; 8 reads for 3 of the 120) | 53 s mean over 120 samples (47 to 102 s) |
-| margin (8 margin reads back to back, 5.5 us) | 1153 s |
-| taps (15 reads back to back, 4.1 us) | 910 s |
-| read (4 reads, 2.1 us) | 458 s |
-| latency (single and margin read, 1.9 us) | 423 s |
-| supply (continuous reads, 1.7 us) | 360 s |
-| model (block characterisation, model and transistor trip search on three taps) | 197 s |
-| flow (sequencer through OpenROAD to detailed routing, one thread) | 77 s |
-| stability, clockgen, clamp | 56 s, 27 s, 5 s |
+| offset, one mismatch sample (operating point and 4 reads of 260 ns; 8 reads for 3 of the 120) | 51 s mean over 120 samples (46 to 100 s) |
+| margin (8 margin reads back to back, 5.5 us) | 1310 s |
+| taps (15 reads back to back, 4.1 us) | 1006 s |
+| read (4 reads, 2.1 us) | 486 s |
+| latency (single and margin read, 1.9 us) | 432 s |
+| supply (continuous reads, 1.7 us) | 423 s |
+| model (block characterisation, model and transistor trip search on three taps) | 233 s |
+| flow (sequencer through OpenROAD to detailed routing, one thread) | 88 s |
+| stability, clockgen, clamp | 59 s, 31 s, 6 s |
 | sequencer, reset, buffer, latch_offset, clock_phases, tap_ratio, one run | under 6 s each |
-| `signoff run signoff/krimar.toml`, all corners, samples and the three planted faults | 1985 s wall |
-| `signoff run signoff/preamp.toml` | 54 s wall |
-| `.ci/run` as a whole | 2047 s wall (34.1 min) |
+| `signoff run signoff/krimar.toml`, all corners, samples and the three planted faults | 2110 s wall |
+| `signoff run signoff/preamp.toml` | 70 s wall |
+| `.ci/run` as a whole | 2189 s wall (36.5 min) |
 
-CI misses its aim of 30 minutes by about 4 minutes. signoff starts the runs
+CI misses its aim of 30 minutes by 4 to 7 minutes. signoff starts the runs
 in the order of the rows of the locked limits, where the offset rows come
 first, so the 120 offset samples held all 8 cores for the first 13 minutes,
 and the margin bench, the longest single run, started only then and set the
-end of the run 19 minutes later. The order of the benches in
+end of the run 22 minutes later. The order of the benches in
 signoff/krimar.toml does not change this. The model, sequencer, reset and
 flow benches ran beside the margin bench and did not lengthen the run. The
-CPU time of all runs is about 13,800 s, which 8 cores would share in
-29 minutes if the margin bench started first. The benches that carry the
-sequencer as kit cells cost about 210 s of CPU a simulated microsecond,
-four to five times the offset bench, which drives the analog path without
-it. The margin, taps, read, latency and supply benches hold 43 % of the CPU
-time, and the offset samples 47 %.
+CPU time of all runs is about 14,300 s, which 8 cores would share in
+30 minutes if the margin bench started first. The benches that carry the
+sequencer as kit cells cost about 210 to 240 s of CPU a simulated
+microsecond, four to five times the offset bench, which drives the analog
+path without it. The margin, taps, read, latency and supply benches hold
+45 % of the CPU time, and the offset samples 43 %.
 
 The settings of ngspice that would shorten a simulated microsecond either
 moved the offset figures or stopped a deck with timestep too small (bench

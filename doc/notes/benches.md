@@ -189,7 +189,7 @@ The wall time of CI is set by two runs in a row. signoff starts the runs
 in the order of the rows of the locked limits, so the 120 offset samples
 hold all 8 cores for about 13 minutes (52 s a sample, 4 reads of 260 ns,
 the fewest that reach 0.2 mV over plus and minus 1.6 mV). The margin bench
-starts after them and takes about 19 minutes for its 8 margin reads of
+starts after them and takes 19 to 22 minutes for its 8 margin reads of
 600 ns, the table of the margin-read row, back to back. Together with the
 build, the drawn preamplifier's sign-off and the tests, CI takes 33 to
-35 minutes, against its aim of 30. The aim stays on the pending list.
+37 minutes, against its aim of 30. The aim stays on the pending list.

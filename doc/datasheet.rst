@@ -55,7 +55,7 @@ The block diagram is shown below.
                             +------------------------+     +--------------+
 
 The IP is delivered as the SPICE top level ``krimar`` (spice/krimar.spice),
-the xschem leaf schematics, the sequencer RTL with its synthesised netlist,
+the xschem leaf schematics, the sequencer RTL with its synthesis script,
 the real-number model of the analog path, the Magic layout script of the
 preamplifier and the xschem symbol xschem/krimar.sym, whose pins follow the
 SPICE top level.
@@ -387,7 +387,7 @@ low.
 State      Length    Action
 =========  ========  ==============================================================
 SETTLE     1 period  taps switched, preamplifier held in reset (amp_rst_n low)
-FLUSH      1 period  one CDS cycle on the new inputs, which clears the last read
+FLUSH      1 period  one CDS cycle on the new inputs after the reset
 SENSE      1 period  the CDS cycle that is decided; cds_en rises at its falling edge
 CAPTURE    1 period  lclk strobes at its rising edge; cmp_q is taken at its falling
                      edge, and data or the margin step's bit is registered
@@ -462,8 +462,9 @@ capacitors and its switches, is drawn by one Magic script
 (scripts/layout/preamp.tcl) from the kit's device generators and extracted
 for capacitance. Every bench of the read path simulates that extracted
 netlist. The C1, C2 and hold units of both halves form one common-centroid
-array inside a ring of dummy units, the input pair, cascodes and loads are
-interdigitated, and the two halves mirror each other. The cell measures
+array inside a ring of dummy units. The input pair and the cascodes are
+split into halves placed in one row in the order M7 M8 M1 M2 M2 M1 M8 M7,
+the loads likewise, and the two halves of the cell mirror each other. The cell measures
 105.5 um x 149.9 um.
 
 .. figure:: img/preamp_layout.png

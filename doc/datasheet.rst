@@ -514,6 +514,6 @@ The items below were not run, or are not met, and are stated as such.
 - Model offset. The model trips 0.1 to 0.8 % of the ratio below the
   transistors at every tap and corner (model notes); its source has not
   been traced.
-- CI time. CI takes 33 to 37 minutes against the aim of 30 (36.5 minutes
+- CI time. CI takes 33 to 39 minutes against the aim of 30 (36.5 minutes
   in the run of section 4), for the reasons given in the run-time section
   of the repository's front page.

@@ -83,7 +83,7 @@ estimated wire loads, since no block is drawn yet.
        (eight beyond 1.4 mV) after an operating point in one ngspice
        session (see L4); tap cases run back to back.
      - The run-time section of the README records the measured bench and
-       CI times. CI takes 33 to 37 minutes against its aim of 30; the
+       CI times. CI takes 33 to 39 minutes against its aim of 30; the
        simulator settings tried are in the bench notes, and the aim is on
        the pending list (ci_time).
    * - R8

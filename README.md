@@ -203,7 +203,8 @@ The times below were measured in the clean-clone run on commit 24dc2d5, on
 preamplifier on its extracted netlist. A bench's time is that of one run at
 tt, taken from its run folder, with the other runs of the sign-off sharing
 the machine. The run on commit 8b35f3f took 2047 s in all, with the same
-benches about 10 % quicker.
+benches about 10 % quicker, and the run on 01854b8, whose design is that of
+24dc2d5, took 2295 s.
 
 | Run | Time |
 |---|---|
@@ -221,7 +222,7 @@ benches about 10 % quicker.
 | `signoff run signoff/preamp.toml` | 70 s wall |
 | `.ci/run` as a whole | 2189 s wall (36.5 min) |
 
-CI misses its aim of 30 minutes by 4 to 7 minutes. signoff starts the runs
+CI misses its aim of 30 minutes by 4 to 9 minutes. signoff starts the runs
 in the order of the rows of the locked limits, where the offset rows come
 first, so the 120 offset samples held all 8 cores for the first 13 minutes,
 and the margin bench, the longest single run, started only then and set the

@@ -192,4 +192,4 @@ the fewest that reach 0.2 mV over plus and minus 1.6 mV). The margin bench
 starts after them and takes 19 to 22 minutes for its 8 margin reads of
 600 ns, the table of the margin-read row, back to back. Together with the
 build, the drawn preamplifier's sign-off and the tests, CI takes 33 to
-37 minutes, against its aim of 30. The aim stays on the pending list.
+39 minutes, against its aim of 30. The aim stays on the pending list.

@@ -31,10 +31,13 @@ export HOLD_SLACK_MARGIN = 0.1
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
-# The platform's power grid needs a core of 15 rows (56.7 um) each way for
-# its TopMetal stripes. At 55 % the core shrinks to 14 rows and the grid fails.
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY    = 0.65
+# The platform's power grid needs a core of at least 15 rows (56.7 um) each
+# way for its TopMetal stripes, and a core sized from the cell area fell
+# below that when the sequencer shrank. The core is set to 16 rows square,
+# inside the platform's 17.5 um margin, on the row and site grid.
+export DIE_AREA      = 0 0 96.0 97.2
+export CORE_AREA     = 17.76 18.9 78.24 79.38
+export PLACE_DENSITY = 0.65
 export MAKE_TRACKS      = $(FLOW_DIR)/tracks.tcl
 
 # ------------------------------------------------------------------------------

@@ -32,20 +32,15 @@ set_input_delay {*}$outside -min 0.0 [get_ports rst_n]
 set_input_delay {*}$outside -max 10.0 [get_ports cmp_q]
 set_input_delay {*}$outside -min 0.0 [get_ports cmp_q]
 
-# margin_en and tap_sel are asynchronous to clk but stand still from two
-# periods before the edge that takes them until busy falls.
-set held [get_ports {margin_en tap_sel[*]}]
-set_input_delay {*}$outside -max 0.0 $held
-set_input_delay {*}$outside -min 0.0 $held
-set_multicycle_path -setup 2 -from $held
-set_multicycle_path -hold 1 -from $held
-
-# read_en is asynchronous and enters a two-flop synchroniser. Its delays
-# only give the port a clock; its wire to the first stage is bounded, and
-# its path to leg_en keeps the single-cycle check.
-set_input_delay {*}$outside 0.0 [get_ports read_en]
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports read_en] -to [all_registers -data_pins]
-set_false_path -hold -from [get_ports read_en]
+# read_en, margin_en and tap_sel are asynchronous. read_en enters a two-flop
+# synchroniser, and the other two the mode register, whose every code is a
+# whole read mode. Their delays only give the ports a clock; their wires to
+# the first flops are bounded, and the path from read_en to leg_en keeps the
+# single-cycle check.
+set asynchronous [get_ports {read_en margin_en tap_sel[*]}]
+set_input_delay {*}$outside 0.0 $asynchronous
+set_max_delay 5.0 -ignore_clock_latency -from $asynchronous -to [all_registers -data_pins]
+set_false_path -hold -from $asynchronous
 
 # ------------------------------------------------------------------------------
 # Outputs

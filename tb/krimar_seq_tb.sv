@@ -18,6 +18,7 @@ module krimar_seq_tb;
     localparam real OPEN        = 1.0e6;
     localparam real OPEN_OHM    = 1.0e12;
     localparam real TOLERANCE   = 0.01;
+    localparam real NEAR_EDGE   = 0.1;
     localparam real WATCHDOG_NS = 2.0e6;
 
     localparam logic [2:0] TAP_LOW  = 3'b001;
@@ -119,6 +120,7 @@ module krimar_seq_tb;
     real        settle_fall = -1.0;
     real        settle_rise = -1.0;
     real        legs_rise   = -1.0;
+    real        enable_edge = -1.0;
     real        enable_rise = -1.0;
 
     real        valid_times[$];
@@ -129,17 +131,33 @@ module krimar_seq_tb;
     bit         strobe_settled[$];
     bit         strobe_legs[$];
     int         tap_faults  = 0;
+    int         tap_moves   = 0;
     int         busy_falls  = 0;
+    real        last_rise   = -1.0;
 
-    // One-hot taps, once a period
-    // Only the first ten wrong periods are printed; each scenario counts them
-    // in its own check.
-    always @(negedge clk)
+    // One-hot taps, just after every clock edge
+    // Only the first ten faults are printed; each scenario counts them in
+    // its own check.
+    always @(clk) begin
+        #(TOLERANCE);
         if (!one_hot(taps())) begin
             tap_faults++;
             if (tap_faults <= 10)
-                $display("taps not one-hot at %0.1f ns: %b", $realtime, taps());
+                $display("taps not one-hot at %0.2f ns: %b", $realtime, taps());
         end
+    end
+
+    // Taps move only on the rising edge that enters SETTLE, or in reset
+    always @(posedge clk) last_rise = $realtime;
+
+    always @(tap_low or tap_norm or tap_high) begin
+        #(TOLERANCE / 10);
+        if (rst_n !== 1'b0 && !(near($realtime, last_rise) && amp_rst_n === 1'b0)) begin
+            tap_moves++;
+            if (tap_moves <= 10)
+                $display("taps moved outside a SETTLE edge at %0.2f ns: %b", $realtime, taps());
+        end
+    end
 
     // Valid widths
     always @(posedge data_valid) valid_rise = $realtime;
@@ -199,8 +217,26 @@ module krimar_seq_tb;
     logic [2:0] expected_tap[$];
     logic       expected_data[$];
     logic       expected_pass[$];
-    int    tap_faults_before;
-    int    busy_falls_before;
+    real        expected_start[$];
+    int         tap_faults_before;
+    int         tap_moves_before;
+    int         busy_falls_before;
+    int         first_edge;
+
+    // Pins as the rising edges take them
+    // Stimulus moves a pin either clear of an edge or at the edge with a
+    // nonblocking assignment, so this record and the flops see the same value.
+    real        edge_time[$];
+    logic       edge_read[$];
+    logic       edge_margin[$];
+    logic [1:0] edge_choice[$];
+
+    always @(posedge clk) begin
+        edge_time.push_back($realtime);
+        edge_read.push_back(read_en);
+        edge_margin.push_back(margin_en);
+        edge_choice.push_back(tap_sel);
+    end
 
     function automatic real tap_ratio(input logic [2:0] tap);
         case (tap)
@@ -240,8 +276,26 @@ module krimar_seq_tb;
         expected_tap.delete();
         expected_data.delete();
         expected_pass.delete();
+        expected_start.delete();
         tap_faults_before = tap_faults;
+        tap_moves_before  = tap_moves;
         busy_falls_before = busy_falls;
+        first_edge        = edge_time.size();
+    endtask
+
+    // Reads that the pin rules give for the edges of this scenario
+    // The synchronised read_en at edge n is read_en at edge n - 2. A read
+    // starts at an edge where it is high and the sequencer is idle or leaves
+    // the last CAPTURE of a read, and takes the pins of the edge before.
+    task automatic predict_reads(input real ratio);
+        int read_end;
+        read_end = -1;
+        for (int n = first_edge; n < edge_time.size(); n++)
+            if (n >= read_end && edge_read[n - 2] === 1'b1) begin
+                expect_read(edge_margin[n - 1], edge_choice[n - 1], ratio);
+                expected_start.push_back(edge_time[n]);
+                read_end = n + (edge_margin[n - 1] ? 12 : 4);
+            end
     endtask
 
     // Fuse at ratio x R_ref of the model at its present temperature
@@ -251,9 +305,25 @@ module krimar_seq_tb;
 
     task automatic raise_enable(input real phase);
         @(posedge clk);
+        enable_edge = $realtime;
         #(phase);
         read_en     = 1'b1;
         enable_rise = $realtime;
+    endtask
+
+    // Pins moved at a given time, an edge plus or minus NEAR_EDGE or the edge
+    // itself, where the nonblocking assignment lands after the flops sample.
+    task automatic set_pins_at(input real at, input logic margin, input logic [1:0] choice);
+        #(at - $realtime);
+        margin_en <= margin;
+        tap_sel   <= choice;
+    endtask
+
+    task automatic pulse_enable_at(input real at);
+        #(at - $realtime);
+        read_en <= 1'b1;
+        #(PERIOD);
+        read_en <= 1'b0;
     endtask
 
     task automatic wait_idle(input string name);
@@ -329,6 +399,7 @@ module krimar_seq_tb;
         check({name, ".legs_before_sense"}, ok);
 
         check({name, ".taps_one_hot"}, tap_faults == tap_faults_before);
+        check({name, ".taps_move_into_settle"}, tap_moves == tap_moves_before);
 
         // Back at rest
         check({name, ".busy_once"}, busy_falls - busy_falls_before == 1);
@@ -337,11 +408,33 @@ module krimar_seq_tb;
                                 && pass_valid === 1'b0);
     endtask
 
+    // Result pulses at their place in each predicted read
+    task automatic judge_schedule(input string name);
+        int  j;
+        bit  ok;
+
+        ok = valid_times.size() == expected_start.size();
+        foreach (valid_times[i])
+            if (i < expected_start.size() && !near(valid_times[i] - expected_start[i], 3.5 * PERIOD))
+                ok = 0;
+        check({name, ".valid_times"}, ok);
+
+        ok = 1;
+        j  = 0;
+        foreach (expected_margin[i])
+            if (expected_margin[i]) begin
+                if (j >= pass_times.size() || !near(pass_times[j] - expected_start[i], 11.5 * PERIOD))
+                    ok = 0;
+                j++;
+            end
+        check({name, ".pass_times"}, ok && j == pass_times.size());
+    endtask
+
     task automatic judge_latency(input string name);
         if (valid_times.size() > 0) begin
             check({name, ".latency"}, valid_times[0] - enable_rise <= 6.5 * PERIOD + TOLERANCE
                                       && valid_times[0] - enable_rise > 5.5 * PERIOD);
-            if (pass_times.size() > 0)
+            if (pass_times.size() > 0 && expected_margin[0])
                 check({name, ".pass_latency"}, pass_times[0] - enable_rise <= 14.5 * PERIOD + TOLERANCE);
         end
     endtask
@@ -440,54 +533,90 @@ module krimar_seq_tb;
         pulse_read({name, ".next"}, margin, 2'b00, 2.0 - ratio);
     endtask
 
-    // A second read_en pulse while busy, one period long, at the given
-    // period of the running read (the read enters SETTLE at period 3)
-    task automatic busy_pulse(input string name, input int at_period, input bit must_repeat);
-        int reads;
-
-        begin_scenario();
-        set_fuse(1.1 * LOW_RATIO);
-        raise_enable(0.1);
-        tap_sel   = 2'b01;
-        margin_en = 1'b0;
-        #(PERIOD);
-        read_en = 1'b0;
-        repeat (at_period - 1) @(posedge clk);
-        #0.1;
-        read_en = 1'b1;
-        #(PERIOD);
-        read_en = 1'b0;
-        wait_idle(name);
-
-        reads = valid_data.size();
-        check({name, ".one_or_two_reads"}, reads == 1 || reads == 2);
-        if (must_repeat) check({name, ".read_again"}, reads == 2);
-        repeat (reads > 0 ? reads : 1) expect_read(1'b0, 2'b01, 1.1 * LOW_RATIO);
-        judge(name);
-        judge_latency(name);
-    endtask
-
-    // tap_sel or margin_en moved while busy, at the given period of the read
-    task automatic moved_pins(input string name, input logic margin, input logic [1:0] choice,
-                              input logic new_margin, input logic [1:0] new_choice,
-                              input real ratio, input int at_period);
+    // tap_sel and margin_en moved once, near one clock edge of a read
+    // half counts half-periods from the rising edge before read_en rises.
+    task automatic pins_at_edge(input string name, input logic margin, input logic [1:0] choice,
+                                input logic new_margin, input logic [1:0] new_choice,
+                                input real ratio, input int half, input real offset);
         begin_scenario();
         set_fuse(ratio);
-        expect_read(margin, choice, ratio);
         raise_enable(0.1);
         margin_en = margin;
         tap_sel   = choice;
-        #(PERIOD);
-        read_en = 1'b0;
-        repeat (at_period - 1) @(posedge clk);
-        #0.1;
-        margin_en = new_margin;
-        tap_sel   = new_choice;
+        fork
+            begin
+                #(PERIOD);
+                read_en = 1'b0;
+            end
+            set_pins_at(enable_edge + half * PERIOD / 2 + offset, new_margin, new_choice);
+        join
         wait_idle(name);
+        predict_reads(ratio);
         judge(name);
         judge_latency(name);
+        judge_schedule(name);
+    endtask
+
+    // A second one-period read_en pulse near one clock edge of a read
+    task automatic enable_at_edge(input string name, input logic margin, input logic [1:0] choice,
+                                  input real ratio, input int half, input real offset);
+        begin_scenario();
+        set_fuse(ratio);
+        raise_enable(0.1);
         margin_en = margin;
         tap_sel   = choice;
+        fork
+            begin
+                #(PERIOD);
+                read_en = 1'b0;
+            end
+            pulse_enable_at(enable_edge + half * PERIOD / 2 + offset);
+        join
+        wait_idle(name);
+        predict_reads(ratio);
+        judge(name);
+        judge_latency(name);
+        judge_schedule(name);
+    endtask
+
+    // tap_sel and margin_en moved to random values near every clock edge
+    // while read_en is held for the given number of periods
+    bit scramble_stop;
+    int scramble_seed = 20260102;
+
+    task automatic scramble_pins(input real first);
+        real offsets[3];
+        real next_edge;
+
+        offsets   = '{-NEAR_EDGE, 0.0, NEAR_EDGE};
+        next_edge = first;
+        while (!scramble_stop) begin
+            set_pins_at(next_edge + offsets[$unsigned($random(scramble_seed)) % 3],
+                        $random(scramble_seed), $random(scramble_seed));
+            next_edge += PERIOD / 2;
+        end
+    endtask
+
+    task automatic scrambled_pins(input string name, input int periods, input real ratio);
+        begin_scenario();
+        set_fuse(ratio);
+        raise_enable(0.1);
+        margin_en     = $random(scramble_seed);
+        tap_sel       = $random(scramble_seed);
+        scramble_stop = 1'b0;
+        fork
+            scramble_pins(enable_edge + PERIOD / 2);
+            begin
+                #(periods * PERIOD);
+                read_en = 1'b0;
+                wait_idle(name);
+                scramble_stop = 1'b1;
+            end
+        join
+        predict_reads(ratio);
+        judge(name);
+        judge_latency(name);
+        judge_schedule(name);
     endtask
 
     // -------------------------------------------------------------------------
@@ -504,10 +633,17 @@ module krimar_seq_tb;
 
     initial begin
         real          phases[6];
-        int           steps[4];
+        real          offsets[3];
+        string        offset_names[3];
+        int           holds[8];
+        real          scramble_ratios[4];
         string        tap_names[3];
         logic [1:0]   choice;
         real          ratio;
+
+        offsets         = '{-NEAR_EDGE, 0.0, NEAR_EDGE};
+        offset_names    = '{"before", "at", "after"};
+        scramble_ratios = '{0.675, 0.9, 1.2, 1.65};
 
         // Reset from power-up
         #5;
@@ -574,21 +710,38 @@ module krimar_seq_tb;
         reset_read("reset_margin_low", 1'b1, 0.9, 8);
         reset_read("reset_margin_high", 1'b1, 0.675, 13);
 
-        // read_en pulses while busy
-        busy_pulse("busy_pulse_sync", 2, 1'b0);
-        busy_pulse("busy_pulse_settle", 3, 1'b0);
-        busy_pulse("busy_pulse_flush", 4, 1'b1);
-        busy_pulse("busy_pulse_sense", 5, 1'b0);
-        busy_pulse("busy_pulse_capture", 6, 1'b0);
+        // tap_sel and margin_en moved once, near every edge of a read
+        for (int half = 1; half <= 30; half++)
+            foreach (offsets[k]) begin
+                if (half <= 14) begin
+                    pins_at_edge($sformatf("edge_tap_%0d_%s", half, offset_names[k]),
+                                 1'b0, 2'b01, 1'b0, 2'b10, 0.9, half, offsets[k]);
+                    pins_at_edge($sformatf("edge_margin_on_%0d_%s", half, offset_names[k]),
+                                 1'b0, 2'b10, 1'b1, 2'b10, 1.35, half, offsets[k]);
+                end
+                pins_at_edge($sformatf("edge_margin_off_%0d_%s", half, offset_names[k]),
+                             1'b1, 2'b00, 1'b0, 2'b01, 0.825, half, offsets[k]);
+            end
 
-        // tap_sel and margin_en moved while busy
-        for (int at = 3; at <= 6; at++) begin
-            moved_pins($sformatf("moved_tap_%0d", at), 1'b0, 2'b01, 1'b0, 2'b10, 0.9, at);
-            moved_pins($sformatf("moved_margin_on_%0d", at), 1'b0, 2'b10, 1'b1, 2'b10, 1.35, at);
-        end
-        steps = '{3, 7, 11, 14};
-        foreach (steps[i])
-            moved_pins($sformatf("moved_margin_off_%0d", steps[i]), 1'b1, 2'b00, 1'b0, 2'b01, 0.825, steps[i]);
+        // read_en pulses near every edge while busy
+        // At the last edge of a read only the pulse that rises ahead of it
+        // comes while busy is high.
+        for (int half = 3; half <= 30; half++)
+            foreach (offsets[k])
+                if (half < 30 || offsets[k] < 0.0) begin
+                    if (half < 14 || half == 14 && offsets[k] < 0.0)
+                        enable_at_edge($sformatf("edge_enable_%0d_%s", half, offset_names[k]),
+                                       1'b0, 2'b01, 0.825, half, offsets[k]);
+                    enable_at_edge($sformatf("edge_enable_margin_%0d_%s", half, offset_names[k]),
+                                   1'b1, 2'b00, 0.825, half, offsets[k]);
+                end
+
+        // Pins moved near every edge, single pulses and held read_en
+        holds = '{1, 2, 3, 5, 8, 13, 21, 34};
+        for (int round = 0; round < 6; round++)
+            foreach (holds[i])
+                scrambled_pins($sformatf("scrambled_%0d_%0d", round, holds[i]), holds[i],
+                               scramble_ratios[(round + i) % 4]);
 
         $display("checks = %0d", checks);
         $display("pass_fraction = %0.6f", real'(passed) / checks);

@@ -73,6 +73,35 @@ def test_sequencer_swapped_tap_decode_is_counted(project):
     assert "FAIL single_00" not in result.stdout
 
 
+def edit_rtl(project, old, new):
+    source = project / "rtl/krimar_seq.sv"
+    text = source.read_text()
+    assert old in text
+    source.write_text(text.replace(old, new))
+
+
+def test_sequencer_taps_from_the_pins_are_counted(project):
+    # Loading the taps from the pins on the edge that enters SETTLE, not from
+    # the mode register, takes a pin that moved one period too late
+    edit_rtl(project, "<= mode == MODE_MARGIN;", "<= margin_en;")
+    edit_rtl(project, "decode_tap(mode);", "decode_tap(margin_en ? MODE_MARGIN : tap_sel);")
+    result = run_bench(project, "sequencer.sh")
+    assert result.returncode == 0, result.stderr
+    assert 0.9 < figure(result.stdout, "pass_fraction") < 1.0
+    assert re.search(r"^FAIL edge_tap_5_before\.strobe_taps at", result.stdout, re.MULTILINE)
+    assert "FAIL edge_tap_3_" not in result.stdout
+    assert "FAIL single_" not in result.stdout
+
+
+def test_sequencer_taps_off_are_counted(project):
+    edit_rtl(project, "<= {tap_low, 1'b0, tap_norm};", "<= {1'b0, 1'b0, tap_norm};")
+    result = run_bench(project, "sequencer.sh")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "pass_fraction") < 1.0
+    assert "taps not one-hot at" in result.stdout
+    assert re.search(r"^FAIL margin_low_0p9\.taps_one_hot at", result.stdout, re.MULTILINE)
+
+
 def test_sequencer_without_model_fails(project):
     (project / "model/krimar_core_model.sv").unlink()
     result = run_bench(project, "sequencer.sh")

@@ -1,4 +1,4 @@
-clock_phases: nonoverlap, advance and strobe lead over one clock period
+clock_phases: nonoverlap, advance and strobe lead in the second clock period
 * ------------------------------------------------------------------------------
 * clock_phases.sp    clock generator edges, one sample a run
 * ------------------------------------------------------------------------------
@@ -13,8 +13,12 @@ clock_phases: nonoverlap, advance and strobe lead over one clock period
 vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 
-* clk high from the operating point, falls at 2 ns and rises at 10 ns
-vclk clk_src 0 pwl(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0)
+* clk high from the operating point, then two periods: falls at 2 and
+* 12 ns, rises at 7 and 17 ns. The edges are measured in the second period,
+* because at ss_cold the operating point of the cross-coupled generator is
+* found only by ngspice's transient fallback, which leaves the first period
+* starting from a state that no running clock gives.
+vclk clk_src 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 12n 0 12.1n {vdd} 17n {vdd} 17.1n 0)
 xclk clk clk_src vbench bench_pin
 
 * cds_en held high, so lclk follows clk
@@ -43,20 +47,20 @@ xc9 lclk    0 cap_cmim w=4.1u l=4.1u m=1
 set num_threads=1
 save v(lclk) v(phi1) v(phi1a) v(phi2) v(phi2a)
 let half = vdd/2
-tran 50p 15n
+tran 50p 22n
 
-* ---- clk fall at 2 ns: phase 1 ends, phase 2 starts
-meas tran p1_f  when v(phi1)=$&half fall=1
-meas tran p1a_f when v(phi1a)=$&half fall=1
-meas tran p2_r  when v(phi2)=$&half rise=1
-meas tran p2a_r when v(phi2a)=$&half rise=1
+* ---- clk fall at 12 ns: phase 1 ends, phase 2 starts
+meas tran p1_f  when v(phi1)=$&half fall=1 td=11n
+meas tran p1a_f when v(phi1a)=$&half fall=1 td=11n
+meas tran p2_r  when v(phi2)=$&half rise=1 td=11n
+meas tran p2a_r when v(phi2a)=$&half rise=1 td=11n
 
-* ---- clk rise at 10 ns: strobe, phase 2 ends, phase 1 starts
-meas tran lclk_r when v(lclk)=$&half rise=1 td=9n
-meas tran p2_f   when v(phi2)=$&half fall=1 td=9n
-meas tran p2a_f  when v(phi2a)=$&half fall=1 td=9n
-meas tran p1_r   when v(phi1)=$&half rise=1 td=9n
-meas tran p1a_r  when v(phi1a)=$&half rise=1 td=9n
+* ---- clk rise at 17 ns: strobe, phase 2 ends, phase 1 starts
+meas tran lclk_r when v(lclk)=$&half rise=1 td=16n
+meas tran p2_f   when v(phi2)=$&half fall=1 td=16n
+meas tran p2a_f  when v(phi2a)=$&half fall=1 td=16n
+meas tran p1_r   when v(phi1)=$&half rise=1 td=16n
+meas tran p1a_r  when v(phi1a)=$&half rise=1 td=16n
 
 * ---- nonoverlap, any phase 1 line against any phase 2 line
 let gap12_ns = (min(p2_r, p2a_r) - p1_f)*1e9

@@ -20,13 +20,14 @@ let warm = 1 + 3.1e-3 * ($temp - 27)
 set warmth = "$&warm"
 
 * R_ref of this sample
-* From the operating point with the legs on and the nominal fuse, where the
-* preamplifier draws no charge from the tap. The bleeder adds
-* (V_F - V_S) / R_b at the tap, with R_b = 4 R_ref, so
-* R_ref = (5 V_S - V_F) / (4 I_ref).
+* From the operating point with the nominal fuse, on the normal tap's
+* ladder node, which lies below the tap switch. The bleeder current
+* (V_F - V_S) / R_b, with R_b = 4 R_ref, flows down the same units, so
+* V_4 = R_ref I_ref + (V_F - V_S) / 4. The tap node itself would carry the
+* switch's drop under that current as well.
 alter rfuse = 4000 / $warmth
 op
-let estimate = (5 * v(xcore.sel) - v(fuse)) / (4 * i(vm_ref))
+let estimate = (v(xcore.xladder.ladder4) - (v(fuse) - v(xcore.sel)) / 4) / i(vm_ref)
 let iread = i(vm_read)
 let half = v(vdd) / 2
 set rref = "$&estimate"
@@ -56,7 +57,7 @@ while $reads < $last
   let middle = ($lower + $upper) / 2
   set mid = "$&middle"
   alter rfuse = $rref * (1 + $mid) / $warmth
-  tran 0.1n 260n 0 1n
+  tran 0.1n 160n 0 1n
   let decision = v(cmp_q)[length(v(cmp_q)) - 1]
   echo "read at $rref * (1 + $mid): $&decision"
   if decision > $half

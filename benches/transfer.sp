@@ -33,9 +33,9 @@ foreach step -8 -6 -4 -3 -2 -1 0 1 2 3 4 6 8
   let input = $step * 1e-3
   let ratio = 1 + input / ($rref * $iread)
   alter rfuse = $rref * $&ratio / $warmth
-  tran 0.1n 252n 0 1n
+  tran 0.1n 152n 0 1n
   let difference = v(xcore.outp) - v(xcore.outn)
-  meas tran output find difference at=249.8n
+  meas tran output find difference at=149.8n
   let output_mv = output * 1000
   echo "transfer $step $&output_mv"
   destroy

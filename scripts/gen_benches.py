@@ -8,7 +8,8 @@ Every deck starts from power-up and reset, then runs a list of reads. Each
 read has a slot of whole clock periods: the fuse and the mode pins are set
 5 ns before the slot, read_en rises a set time after a rising clk edge and
 stays high for a given number of periods. The pins come through kit
-inverters, so each ideal source carries the complement of its pin.
+inverters, so each ideal source carries the complement of its pin. A deck
+ends just after the valid pulse of its last read.
 """
 
 import argparse
@@ -19,8 +20,9 @@ from pathlib import Path
 
 PERIOD = 50e-9
 EDGE = 0.2e-9
-RESET_RELEASE = 5.5 * PERIOD
-FIRST_SLOT = 8 * PERIOD
+RESET_RELEASE = 1.5 * PERIOD
+FIRST_SLOT = 4 * PERIOD
+TAIL = 10e-9
 TAP_RATIOS = {0: 1.0, 1: 0.75, 2: 1.5, 3: 1.0}
 
 
@@ -57,6 +59,13 @@ def expected_pass(fuse):
     return int(len({expected(fuse, tap_sel) for tap_sel in (0, 1, 2)}) == 1)
 
 
+def first_read(slot, start):
+    """The edge that enters SETTLE of a slot's first read, two edges after
+    the one that first samples read_en."""
+    sampled = (math.floor((start + slot.phase) / PERIOD + 1e-6) + 1) * PERIOD
+    return sampled + 2 * PERIOD
+
+
 def fuse_steps(slot, start):
     """(time, fuse) of each read of a slot.
 
@@ -66,12 +75,10 @@ def fuse_steps(slot, start):
     0.75 period into their read, after the data_valid or pass_valid pulse of
     the read before has been sampled.
     """
-    sampled = (math.floor((start + slot.phase) / PERIOD + 1e-6) + 1) * PERIOD
-    first_read = sampled + 2 * PERIOD
     length = read_periods(slot) * PERIOD
     steps = [(start - 5e-9, slot.fuses[0])]
     for index, fuse in enumerate(slot.fuses[1:], 1):
-        steps.append((first_read + length * index + 0.75 * PERIOD, fuse))
+        steps.append((first_read(slot, start) + length * index + 0.75 * PERIOD, fuse))
     return steps
 
 
@@ -95,15 +102,24 @@ def pwl(points, high, low="0"):
 
 
 def schedule_times(slots):
+    """Slot starts, and the end of the valid pulse of the last read plus TAIL.
+
+    The last valid pulse (data_valid of a single read, pass_valid of a margin
+    read) falls half a period after the read's last period.
+    """
     start, starts = FIRST_SLOT, []
     for slot in slots:
         starts.append(start)
         start += slot.periods * PERIOD
-    return starts, start + 2 * PERIOD
+    last, begin = slots[-1], starts[-1]
+    length = read_periods(last) * PERIOD
+    final = first_read(last, begin) + length * (len(last.fuses) - 1)
+    return starts, final + length + 0.5 * PERIOD + TAIL
 
 
-def deck(title, slots, tables):
-    starts, stop = schedule_times(slots)
+def deck(title, slots, tables, stop=None):
+    starts, last_valid = schedule_times(slots)
+    stop = stop or last_valid
     steps = [(when, fuse, slot) for slot, start in zip(slots, starts) for when, fuse in fuse_steps(slot, start)]
     used = sorted({fuse for _, fuse, _ in steps if fuse != "open"})
     name = title.split()[0]
@@ -193,6 +209,12 @@ def supply_schedule():
     return [Slot(["norm_11"], periods=24, enable=22.0)]
 
 
+# Averaging window of the supply bench: four reads of continuous reading,
+# from 50 ns after the first read's SETTLE edge. Its post script is given
+# the same window.
+SUPPLY_WINDOW = (FIRST_SLOT + 4 * PERIOD, FIRST_SLOT + 20 * PERIOD)
+
+
 def waves_schedule():
     # A single read of a blown-side fuse, then a margin read that passes.
     return [Slot(["norm_11"], periods=8, enable=1.0), Slot(["high_11"], margin=True, periods=16, enable=1.0)]
@@ -213,7 +235,7 @@ def main(argv=None):
         "latency.sp": deck("latency.sp    read-enable to data, single and margin", latency_schedule(),
                            [("latency.txt", "v(read_en) v(data_valid)"), pass_table]),
         "supply.sp": deck("supply.sp    supply current during continuous reads", supply_schedule(),
-                          [("supply.txt", "idd")]),
+                          [("supply.txt", "idd")], stop=SUPPLY_WINDOW[1] + TAIL),
         "waves.sp": deck("waves.sp    waveforms of a read and a margin read for the datasheet", waves_schedule(),
                          [("waves.txt", "v(clk) v(read_en) v(fuse) v(xdut.xcore.sel) v(xdut.xcore.outp)"
                                         " v(xdut.xcore.outn) v(xdut.xcore.lclk) v(data_valid) v(data)"

@@ -151,9 +151,9 @@ def test_margin_fuse_changes_miss_both_valid_pulses():
     start = gen_benches.FIRST_SLOT
     steps = gen_benches.fuse_steps(slot, start)
     assert len(steps) == 8
-    # read_en at 410 ns is first sampled at 450 ns, so margin reads start at
-    # 550 ns and every 12 periods after it.
-    first = 550e-9
+    # read_en 10 ns into the slot is first sampled one period into it, so
+    # margin reads start three periods into the slot and every 12 periods after it.
+    first = start + 3 * PERIOD
     assert steps[1][0] == pytest.approx(first + 12.75 * PERIOD)
     for index in range(len(steps) - 1):
         read = first + 12 * PERIOD * index

@@ -91,6 +91,30 @@ def test_fuse_changes_miss_the_valid_pulses():
         assert not valid[0] <= steps[index + 1][0] <= valid[1]
 
 
+def test_deck_ends_just_after_the_last_valid_pulse():
+    period = gen_benches.PERIOD
+    # The last read pulse of the read deck rises 10 ns before its slot's edge,
+    # so that edge samples it, SETTLE starts two periods later, and data_valid
+    # falls 4.5 periods into the read.
+    slots = gen_benches.read_schedule()
+    starts, stop = gen_benches.schedule_times(slots)
+    fall = starts[-1] + 2 * period + 4.5 * period
+    assert stop == pytest.approx(fall + gen_benches.TAIL)
+    # A margin read's pass_valid falls 12.5 periods into the read.
+    slots = gen_benches.latency_schedule()
+    starts, stop = gen_benches.schedule_times(slots)
+    fall = starts[-1] + 3 * period + 12.5 * period
+    assert stop == pytest.approx(fall + gen_benches.TAIL)
+
+
+def test_supply_deck_covers_its_window():
+    text = gen_benches.deck("supply.sp    test", gen_benches.supply_schedule(), [("supply.txt", "idd")],
+                            stop=gen_benches.SUPPLY_WINDOW[1] + gen_benches.TAIL)
+    start, stop = gen_benches.SUPPLY_WINDOW
+    assert f"tran 0.1n {(stop + gen_benches.TAIL) * 1e9:.1f}n 0 1n" in text
+    assert start > gen_benches.FIRST_SLOT + 2 * gen_benches.PERIOD
+
+
 def test_pwl_steps_keep_time_order():
     text = gen_benches.pwl([(0, 0), (1e-6, 1), (1.5e-6, 1), (2e-6, 0)], "{vdd}")
     assert text == "pwl(0 0 1000.000n 0 1000.200n {vdd} 2000.000n {vdd} 2000.200n 0)"

@@ -3,36 +3,46 @@
 # ------------------------------------------------------------------------------
 
 # The control section of benches/offset.sp runs unchanged on a small circuit
-# with a known answer: the tap node makes R_ref exactly 4 kOhm, and cmp_q is
-# high when the fuse voltage lies above that of a chosen trip resistance.
-# The test reads the figure, the number of reads and the error line.
+# with a known answer: a resistive ladder of exactly 4.1 kOhm (R_ref off its
+# nominal 4 kOhm, as at a corner) with a bleeder and
+# a tap switch, and a comparator whose cmp_q is high when the fuse voltage
+# lies above that of a chosen trip resistance. The tap switch carries the
+# bleeder current, so an estimate of R_ref from the tap node would miss by
+# its drop. The test reads the figure, R_ref, the number of reads and the
+# error line.
 
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "offset.sp"
 I_READ = 20e-6
-R_REF = 4000.0
+R_REF = 4100.0
+R_BLEED = 4 * R_REF
+R_SWITCH = 900.0
 
 STAND_IN = """offset search on a stand-in path
 .temp 27
-.subckt stand_in fuse
-* V_S = (4 I_ref R_ref + V_F) / 5, so the bench's estimate gives R_ref
-bsel sel 0 v = ({i} * {r} * 4 + v(fuse)) / 5
-rsel sel 0 1meg
+.subckt ladder top sel
+rtop   top ladder4 1m
+rref   ladder4 0 {r}
+rswitch sel ladder4 {switch}
+.ends ladder
+.subckt stand_in fuse top
+rbleed fuse sel {bleed}
+xladder top sel ladder
 .ends stand_in
 vdd vdd 0 1.2
 iread 0 nread {i}
 vm_read nread fuse 0
 rfuse fuse 0 4k
 iref 0 nref {i}
-vm_ref nref nref_r 0
-rref nref_r 0 {r}
-xcore fuse stand_in
+vm_ref nref top 0
+xcore fuse top stand_in
 bcmp cmp_q 0 v = v(fuse) > {trip_v} ? 1.2 : 0
 rcmp cmp_q 0 1meg
 """
@@ -45,15 +55,28 @@ def control_section():
     return match.group(0)
 
 
+def fuse_voltage(r_fuse):
+    """Fuse node voltage of the stand-in network: I_read into the fuse node,
+    which feeds the fuse and the bleeder to the ladder node, and I_ref into
+    the ladder node."""
+    path = 1 / (R_BLEED + R_SWITCH)
+    nodes = np.array([[1 / r_fuse + path, -path], [-path, 1 / R_REF + path]])
+    return np.linalg.solve(nodes, [I_READ, I_READ])[0]
+
+
 def run_search(tmp_path, trip_mv):
+    """Search a stand-in whose trip resistance is R_ref + trip_mv / I_read."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    trip_v = I_READ * R_REF + trip_mv * 1e-3
+    trip_v = fuse_voltage(R_REF + trip_mv * 1e-3 / I_READ)
     deck = tmp_path / "search.sp"
-    deck.write_text(STAND_IN.format(i=I_READ, r=R_REF, trip_v=trip_v) + control_section() + ".end\n")
+    deck.write_text(STAND_IN.format(i=I_READ, r=R_REF, bleed=R_BLEED, switch=R_SWITCH, trip_v=trip_v)
+                    + control_section() + ".end\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                           text=True, timeout=120)
     log = done.stdout + done.stderr
+    r_ref = re.search(r"r_ref_ohm = (\S+)", log)
+    assert r_ref and abs(float(r_ref.group(1)) - R_REF) < 0.05, log[-2000:]
     reads = re.search(r"reads = (\d+)", log)
     offset = re.search(r"offset_mv = (\S+)", log)
     return (int(reads.group(1)) if reads else None,

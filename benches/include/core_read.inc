@@ -4,9 +4,9 @@
 
 * Supplies
 * The read comes long after power-up, so the IP supply is up from the start
-* and the transient begins at the operating point with the legs off. A supply
-* ramp here drove the bench currents into an unpowered path, and one sample
-* stopped with timestep too small at the cascode node of a bench source.
+* and the transient begins at an operating point. A supply ramp here drove
+* the bench currents into an unpowered path, and one sample stopped with
+* timestep too small at the cascode node of a bench source.
 vdd    vdd    0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -25,17 +25,20 @@ cp_clamp iclamp 0 0.2p
 cp_bias  ibias  0 0.2p
 
 * Logic through kit inverters (sources carry the complements)
-* One read as the sequencer runs it: the legs on at 20 ns, the
-* preamplifier in reset until the end of SETTLE at 150 ns, one FLUSH cycle,
-* SENSE from 200 ns, strobe at 250 ns and the decision 10 ns later. cds_en
-* is high from mid-SENSE to mid-CAPTURE, as the sequencer's falling-edge
-* register gives it. The dc value of the leg source turns the legs on for
-* the R_ref operating point; each transient starts from its time-zero
-* value, with the legs off.
+* One read as the sequencer runs it, from an operating point with the legs
+* on, the preamplifier in reset and clk high. SETTLE is the first period,
+* the reset is released at the clk edge at 50 ns, one FLUSH cycle follows,
+* SENSE starts at 100 ns, the strobe comes at 150 ns and the decision is
+* taken 10 ns later. cds_en is high from mid-SENSE to mid-CAPTURE, as the
+* sequencer's falling-edge register gives it.
+* The clocked SETTLE cycle is kept: a read that released the reset at the
+* operating point, with phi1 already on, showed 14 % more gain and tripped
+* 0.1 mV higher at ff_hot. With clk low at the operating point, some samples
+* at ss_cold found no operating point at all.
 vs_clk  s_clk  0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
-vs_rst  s_rst  0 pwl(0 {vdd} 150n {vdd} 150.2n 0)
-vs_leg  s_leg  0 dc 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
-vs_cds  s_cds  0 pwl(0 {vdd} 225n {vdd} 225.2n 0)
+vs_rst  s_rst  0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+vs_leg  s_leg  0 0
+vs_cds  s_cds  0 pwl(0 {vdd} 125n {vdd} 125.2n 0)
 vs_low  s_low  0 {vdd}
 vs_norm s_norm 0 0
 vs_high s_high 0 {vdd}

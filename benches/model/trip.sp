@@ -22,18 +22,11 @@ let warm = 1 + 3.1e-3 * ($temp - 27)
 set warmth = "$&warm"
 
 * R_ref and the bench currents
-* On the normal tap, with the fuse brought twice to the level of node S so
-* that the bleeder carries nothing, the normal tap node over I_ref is R_ref.
-set fuse_ohm = 4000
-repeat 3
-  let fuse_cold = $fuse_ohm / $warmth
-  set fuse_cold = "$&fuse_cold"
-  alter rfuse = $fuse_cold
-  op
-  let level = $fuse_ohm * v(xcore.sel) / v(fuse)
-  set fuse_ohm = "$&level"
-end
-let estimate = v(xcore.xladder.ladder4) / i(vm_ref)
+* From the operating point with the nominal fuse, on the normal tap's
+* ladder node, as the offset bench takes it.
+alter rfuse = 4000 / $warmth
+op
+let estimate = (v(xcore.xladder.ladder4) - (v(fuse) - v(xcore.sel)) / 4) / i(vm_ref)
 let iread = i(vm_read)
 let iref = i(vm_ref)
 let knee = v(xcore.xlegs.knee)
@@ -70,7 +63,7 @@ while $reads < $last
   let middle = ($lower + $upper) / 2
   set mid = "$&middle"
   alter rfuse = $rref * $mid / $warmth
-  tran 0.1n 260n 0 1n
+  tran 0.1n 160n 0 1n
   let decision = v(cmp_q)[length(v(cmp_q)) - 1]
   echo "read at ratio $mid: $&decision"
   if decision > $half

@@ -62,7 +62,7 @@ At tt the loads take (8 x 60.5 fF + 25.9 fF) x 1.2 V x 20 MHz = 12.2 uA, and the
 
 ### 3.1 Under mismatch
 
-The clock_phases bench repeats the nonoverlap, advance and strobe-lead measurements over one clock period with the same loads, for one mismatch sample a run. It starts from the operating point with clk high, so it needs no power-up, and takes about 4 s of CPU a run at tt (5 s at ss_cold) against 19 s for the clockgen bench. Its nominal figures at tt, ss_cold and ff_hot agree with those of the clockgen bench within 10 ps. The rows nonoverlap_12_mismatch, nonoverlap_21_mismatch, advance_1_mismatch, advance_2_mismatch and strobe_lead_mismatch hold every one of 10 samples to the limits of the nominal rows, at tt, ss_cold and ff_hot.
+The clock_phases bench repeats the nonoverlap, advance and strobe-lead measurements with the same loads, for one mismatch sample a run. It starts from the operating point with clk high, so it needs no power-up, runs two clock periods of 10 ns and measures the edges of the second. At ss_cold every sample finds its operating point only through ngspice's transient fallback, after gmin and source stepping fail on the cross-coupled generator, so the first period starts from a state that no running clock gives. An earlier version measured the first period. On the same 30 samples at tt, ss_cold and ff_hot the second period differs from the first by at most 6 ps, and the worst figure of each row by at most 1 ps (`signoff sim signoff/krimar.toml clock_phases --corner ss_cold,tt,ff_hot --samples 10`, old and new decks on the same netlists). Its nominal figures at tt, ss_cold and ff_hot agree with those of the clockgen bench within 10 ps. The rows nonoverlap_12_mismatch, nonoverlap_21_mismatch, advance_1_mismatch, advance_2_mismatch and strobe_lead_mismatch hold every one of 10 samples to the limits of the nominal rows, at tt, ss_cold and ff_hot.
 
 The table gives the smallest value over the 10 samples at each corner, from `signoff sim` runs on the schematic netlist.
 

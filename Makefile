@@ -8,6 +8,12 @@ PYTHON   ?= python3
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
+# A virtual environment made by .ci/run on a machine whose python3 refuses
+# installs comes first on PATH, for make and for the scripts signoff runs.
+ifneq ($(wildcard .venv/bin/python3),)
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+endif
+
 BUILD       := build
 LEAVES      := sense_legs ref_ladder preamp strongarm clockgen
 NETLISTS    := $(LEAVES:%=$(BUILD)/xschem/%.spice)
@@ -15,9 +21,43 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem/home)
 STDCELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 DECKS       := benches/read.sp benches/taps.sp benches/latency.sp benches/supply.sp
 
-.PHONY: all schematics netlists logic decks run read signoff tests clean
+.PHONY: all help kit schematics netlists logic decks run read signoff tests clean
+
+# A recipe that fails leaves no target behind, so the next make redoes it
+.DELETE_ON_ERROR:
 
 all: netlists logic layout
+
+help:
+	@echo "make run             build everything, then the read bench at tt (about 5 minutes)"
+	@echo "make tests           pytest tests of the measurement, netlist and layout scripts"
+	@echo "make signoff         the whole sign-off of the read path and of the drawn preamplifier"
+	@echo "make all             schematic netlists, synthesised sequencer and preamplifier layout"
+	@echo "make decks           type out the whole-path bench decks again"
+	@echo "make crossings       shortest bench of each block at the crossings (outside CI)"
+	@echo "make offset-breakdown  offset with mismatch in one block at a time (outside CI)"
+	@echo "make model-sweeps    model trip ratio over temperature and margin reads (outside CI)"
+	@echo "make logic-bench     sequencer testbench and reset test"
+	@echo "make flow            sequencer through the OpenROAD flow"
+	@echo "make layout-plot, layout-rules, layout-coupling   layout picture and checks"
+	@echo "make legs-dev, strongarm-dev, preamp-dev   development benches"
+	@echo "make plots PLOT_LABEL=...   datasheet curves after a sign-off run"
+	@echo "make clean           remove build/"
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+
+KIT := $(PDK_ROOT)/ihp-sg13g2
+
+# Checked before anything is built, because xschem with a wrong PDK_ROOT
+# writes a netlist of "IS MISSING" lines instead of failing
+kit:
+	@for path in libs.tech/xschem/xschemrc libs.tech/ngspice libs.tech/magic \
+	             libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+	             libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; do \
+	    test -e "$(KIT)/$$path" || { echo "kit: $(KIT)/$$path is missing; set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Schematics and their netlists
@@ -28,7 +68,7 @@ schematics:
 
 netlists: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/sym/nmos.sym xschem/sym/pmos.sym xschem/xschemrc
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/sym/nmos.sym xschem/sym/pmos.sym xschem/xschemrc | kit
 	@mkdir -p $(BUILD)/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	    --tcl 'set undo_type memory' -o $(BUILD)/xschem $< >$(BUILD)/xschem/$*.log 2>&1
@@ -41,7 +81,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/sym/nmos.sym xschem/sym/pmos.sym xs
 
 logic: $(BUILD)/logic/krimar_seq.spice
 
-$(BUILD)/logic/typ.lib: $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+$(BUILD)/logic/typ.lib: $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib | kit
 	@mkdir -p $(@D)
 	cp $< $@
 
@@ -63,6 +103,8 @@ decks: scripts/gen_benches.py
 # ------------------------------------------------------------------------------
 
 read: all
+	@echo "run: read bench at tt, fuses at 0.9 and 1.1 of R_ref in both orders and a"
+	@echo "run: one-period read_en pulse, on the extracted preamplifier; about 5 minutes"
 	signoff sim signoff/krimar.toml read --corner tt
 
 signoff: all
@@ -76,8 +118,9 @@ run: read
 # ------------------------------------------------------------------------------
 
 tests:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
-	$(PYTHON) -m pytest -q tests
+	@bash scripts/python_env.sh
+	@if [ -x .venv/bin/python3 ]; then export PATH="$(CURDIR)/.venv/bin:$$PATH"; fi; \
+	    python3 -m pytest -q tests
 
 clean:
 	rm -rf $(BUILD) spec
@@ -119,7 +162,7 @@ space := $(empty) $(empty)
 layout: $(BUILD)/layout/preamp.gds
 
 # Magic stops at a script error without writing the GDS, so an old one is removed first
-$(BUILD)/layout/preamp.gds: scripts/layout/preamp.tcl scripts/layout/extblock.py
+$(BUILD)/layout/preamp.gds: scripts/layout/preamp.tcl scripts/layout/extblock.py | kit
 	@mkdir -p $(@D)
 	rm -rf $@ $(BUILD)/layout/cells
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(BUILD)/layout/magic.log 2>&1 </dev/null

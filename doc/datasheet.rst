@@ -36,7 +36,7 @@ The block diagram is shown below.
 
 ::
 
-   iread  iref  iclamp      ibias        clk rst_n read_en margin_en tap_sel[1:0]
+   iread  iref  iclamp      ibias        clk rst_n read_en margin_en tap_sel_1,0
      |      |      |          |            |     |      |       |        |
    +-v------v------v--+       |         +--v-----v------v-------v--------v--+
    |    sense_legs    |       |         |        krimar_seq (sg13g2)        +--> data, data_valid
@@ -379,9 +379,11 @@ reset-phase margin of 116.0 degrees at ss_cold.
 
 The sequencer is a Moore machine on the rising clk edge. read_en passes a
 two-flop synchroniser, and each read or margin step then runs the four
-states below. The phases of the preamplifier run from clk whenever rst_n is
-high: phi1 (reset and sample) while clk is high, phi2 (amplify) while clk is
-low.
+states below. The clock generator has no reset, so the phases of the
+preamplifier run whenever clk runs: phi1 (reset and sample) while clk is
+high, phi2 (amplify) while clk is low. While rst_n is low the sequencer
+holds amp_rst_n low, which keeps the preamplifier in reset with its CMFB
+capacitors preset.
 
 =========  ========  ==============================================================
 State      Length    Action

@@ -17,7 +17,7 @@ The datasheet, doc/datasheet.rst, gives the pins, operating conditions,
 electrical characteristics, timing and typical curves, and what was not run.
 
 ```
- iread  iref  iclamp        ibias          clk rst_n read_en margin_en tap_sel[1:0]
+ iread  iref  iclamp        ibias          clk rst_n read_en margin_en tap_sel_1,0
    |      |      |            |              |     |      |       |        |
  +-v------v------v--+         |           +--v-----v------v-------v--------v--+
  |    sense_legs    |         |           |        krimar_seq (sg13g2)        +--> data, data_valid
@@ -47,7 +47,7 @@ The top level, `krimar` in `spice/krimar.spice`, has the pins below.
 | rst_n | input | asynchronous reset, low active, released on a clock edge |
 | read_en | input | high starts a read; held high, reads repeat back to back |
 | margin_en | input | high makes each read a three-tap margin read (normal, low, high) |
-| tap_sel[1:0] | input | 00 normal, 01 low (0.75), 10 high (1.5), 11 normal |
+| tap_sel_1, tap_sel_0 | input | tap of a single read: 00 normal, 01 low (0.75), 10 high (1.5), 11 normal |
 | fuse | analog | top of the fuse, whose other end is on vss |
 | iread, iref, iclamp | analog input | bench currents of 20 uA into the pin |
 | ibias | analog input | bench current of 10 uA into the pin |

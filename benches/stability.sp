@@ -3,107 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .include benches/include/bench_parts.inc
-
-* ------------------------------------------------------------------------------
-* Supplies and bias
-* ------------------------------------------------------------------------------
-
-* The IP supply ramps up for the start-up run; the AC runs use its dc value.
-vdd    vdd    0 dc {vdd} pwl(0 0 20n {vdd})
-vbench vbench 0 {vdd}
-xib    ibias  vbench bench_isrc i=10u
-
-* ------------------------------------------------------------------------------
-* Inputs, fuse node and ladder tap with their source resistance
-* ------------------------------------------------------------------------------
-
-vfuse fuse_src 0 0.0826
-rfuse fuse_src inp 3k
-vtap  tap_src  0 0.08
-rtap  tap_src  inn 3k
-
-* ------------------------------------------------------------------------------
-* Reset and phases through kit inverters
-* ------------------------------------------------------------------------------
-
-* Each source carries the complement of its pin.  The dc values hold the
-* phi1 state with reset released for the AC runs, and the waveforms run a
-* 20 MHz cycle with clk rising at every 50 ns for the start-up run.
-vrst_n   rst_n_src   0 dc 0     pwl(0 {vdd} 300n {vdd} 300.1n 0)
-vphi1    phi1_src    0 dc 0     pulse({vdd} 0 1.6n  0.1n 0.1n 23.9n 50n)
-vphi1_b  phi1_b_src  0 dc {vdd} pulse(0 {vdd} 1.6n  0.1n 0.1n 23.9n 50n)
-vphi1a   phi1a_src   0 dc 0     pulse({vdd} 0 1.6n  0.1n 0.1n 23.5n 50n)
-vphi1a_b phi1a_b_src 0 dc {vdd} pulse(0 {vdd} 1.6n  0.1n 0.1n 23.5n 50n)
-vphi2    phi2_src    0 dc {vdd} pulse({vdd} 0 26.6n 0.1n 0.1n 23.9n 50n)
-vphi2_b  phi2_b_src  0 dc 0     pulse(0 {vdd} 26.6n 0.1n 0.1n 23.9n 50n)
-vphi2a   phi2a_src   0 dc {vdd} pulse({vdd} 0 26.6n 0.1n 0.1n 23.5n 50n)
-vphi2a_b phi2a_b_src 0 dc 0     pulse(0 {vdd} 26.6n 0.1n 0.1n 23.5n 50n)
-
-xd_rst_n   rst_n   rst_n_src   vbench bench_pin
-xd_phi1    phi1    phi1_src    vbench bench_pin
-xd_phi1_b  phi1_b  phi1_b_src  vbench bench_pin
-xd_phi1a   phi1a   phi1a_src   vbench bench_pin
-xd_phi1a_b phi1a_b phi1a_b_src vbench bench_pin
-xd_phi2    phi2    phi2_src    vbench bench_pin
-xd_phi2_b  phi2_b  phi2_b_src  vbench bench_pin
-xd_phi2a   phi2a   phi2a_src   vbench bench_pin
-xd_phi2a_b phi2a_b phi2a_b_src vbench bench_pin
-
-* ------------------------------------------------------------------------------
-* Preamplifier and latch input load
-* ------------------------------------------------------------------------------
-
-xdut vdd 0 ibias rst_n inp inn outp outn phi1 phi1_b phi1a phi1a_b
-+    phi2 phi2_b phi2a phi2a_b hold_outp hold_outn cmfb cc_cmfb rst_cmfb preamp
-xlatch_p outp 0 cap_cmim w=2.2u l=2.2u
-xlatch_n outn 0 cap_cmim w=2.2u l=2.2u
-
-* ------------------------------------------------------------------------------
-* Loop breaks at the preamplifier's pins
-* ------------------------------------------------------------------------------
-
-* Each loop closes through a Tian probe in the tie that the level above
-* makes: vprobe in series, iprobe into its return side.  The differential
-* loop opens between the hold capacitors and the outputs, the CMFB loop
-* between Cc and the CMFB gates, and the preset loop between the reset
-* short R4 and the CMFB gates.  Outside its own AC run every probe is a
-* short, so the start-up run sees the cell as the top level ties it.
-vprobe_hp hold_outp outp dc 0 ac 0
-vprobe_hn hold_outn outn dc 0 ac 0
-iprobe_hp 0 outp dc 0 ac 0
-iprobe_hn 0 outn dc 0 ac 0
-vprobe_cm cmfb cc_cmfb dc 0 ac 0
-iprobe_cm 0 cc_cmfb dc 0 ac 0
-vprobe_rs cmfb rst_cmfb dc 0 ac 0
-iprobe_rs 0 rst_cmfb dc 0 ac 0
-
-* ------------------------------------------------------------------------------
-* DC paths for the phi1 operating point
-* ------------------------------------------------------------------------------
-
-* The summing nodes and the CMFB node have no DC path in the phi1 state.  The
-* 1 MH inductors give them one for the operating point and are open in the
-* AC band (63 GOhm at 10 kHz, 200 times the reactance of a 50 fF Chold).
-* At DC each half is tied in unity gain with its hold plate shifted down
-* from the output by oref - xref, and the CMFB node is driven so that the
-* output common mode equals oref.  This is where the precharge and the
-* switched CMFB hold the two levels.  The CMFB drive is clamped, because
-* below ground it turns on the off switches at the CMFB node and the
-* operating point lands on a false solution.  Each drive reads and feeds
-* its loop on the two sides of the probe, so the probe breaks it as well.
-* The series resistors open these paths (1 POhm) for the start-up run and
-* for the preset loop, where the reset switches set the same nodes.
-bdc_hp hdc_p 0 v=v(hold_outp) - v(xdut.oref) + v(xdut.xref)
-bdc_hn hdc_n 0 v=v(hold_outn) - v(xdut.oref) + v(xdut.xref)
-ldc_hp hdc_p ldc_p 1e6
-ldc_hn hdc_n ldc_n 1e6
-rdc_hp ldc_p xdut.hp 1e15
-rdc_hn ldc_n xdut.hn 1e15
-bavg   out_avg 0 v=(v(outp)+v(outn))/2
-vgain  cm_gain 0 dc 100
-bcmfb  cm_drive 0 v=min(max(v(xdut.vbias) + v(cm_gain)*(v(out_avg) - v(xdut.oref)), 0.1), 0.6)
-ldc_cm cm_drive ldc_c 1e6
-rdc_cm ldc_c cc_cmfb 1e15
+.include benches/include/preamp_bench.inc
 
 .option method=gear reltol=1e-4
 
@@ -160,8 +60,8 @@ let loop_ti = (1 - loop_if)/loop_if
 let loop_t = (loop_tv*loop_ti - 1)/(loop_tv + loop_ti + 2)
 let loop_db = db(loop_t)
 let loop_ph = 180/pi*cph(loop_t)
-* a loop gain under one at every frequency reads as 180 degrees
-let dm_pm = 180
+* A loop gain under one at the lowest frequency means a broken loop or
+* probe, so the run prints an error and no figure.
 if loop_db[0] > 0
   let k = 0
   while loop_db[k+1] > 0
@@ -169,8 +69,10 @@ if loop_db[0] > 0
   end
   let w = loop_db[k]/(loop_db[k] - loop_db[k+1])
   let dm_pm = 180 + loop_ph[k] + w*(loop_ph[k+1] - loop_ph[k])
+  echo "dm_phase_margin_deg = $&dm_pm"
+else
+  echo "Error: loop gain under one at the lowest frequency (dm_phase_margin_deg)"
 end
-echo "dm_phase_margin_deg = $&dm_pm"
 alter iprobe_hp acmag=0
 alter iprobe_hn acmag=0
 
@@ -193,7 +95,6 @@ let loop_ti = (1 - loop_if)/loop_if
 let loop_t = (loop_tv*loop_ti - 1)/(loop_tv + loop_ti + 2)
 let loop_db = db(loop_t)
 let loop_ph = 180/pi*cph(loop_t)
-let cm_pm = 180
 if loop_db[0] > 0
   let k = 0
   while loop_db[k+1] > 0
@@ -201,8 +102,10 @@ if loop_db[0] > 0
   end
   let w = loop_db[k]/(loop_db[k] - loop_db[k+1])
   let cm_pm = 180 + loop_ph[k] + w*(loop_ph[k+1] - loop_ph[k])
+  echo "cm_phase_margin_deg = $&cm_pm"
+else
+  echo "Error: loop gain under one at the lowest frequency (cm_phase_margin_deg)"
 end
-echo "cm_phase_margin_deg = $&cm_pm"
 alter iprobe_cm acmag=0
 
 * ------------------------------------------------------------------------------
@@ -230,7 +133,6 @@ let loop_ti = (1 - loop_if)/loop_if
 let loop_t = (loop_tv*loop_ti - 1)/(loop_tv + loop_ti + 2)
 let loop_db = db(loop_t)
 let loop_ph = 180/pi*cph(loop_t)
-let rs_pm = 180
 if loop_db[0] > 0
   let k = 0
   while loop_db[k+1] > 0
@@ -238,8 +140,10 @@ if loop_db[0] > 0
   end
   let w = loop_db[k]/(loop_db[k] - loop_db[k+1])
   let rs_pm = 180 + loop_ph[k] + w*(loop_ph[k+1] - loop_ph[k])
+  echo "preset_cm_phase_margin_deg = $&rs_pm"
+else
+  echo "Error: loop gain under one at the lowest frequency (preset_cm_phase_margin_deg)"
 end
-echo "preset_cm_phase_margin_deg = $&rs_pm"
 .endc
 
 .end

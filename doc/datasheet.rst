@@ -374,6 +374,37 @@ The drawn preamplifier alone (``signoff run signoff/preamp.toml``, same
 clone) has zero DRC errors, matches its schematic in LVS, and keeps a
 reset-phase margin of 116.0 degrees at ss_cold.
 
+4.1 Read noise
+--------------
+
+The read noise is an estimate from .noise, because ngspice has no periodic
+noise analysis and its devices are silent in a transient. Three parts are
+referred to the preamplifier input F - S and added as independent: the
+charge that phi1a traps on each summing-node island, from .noise in the
+phi1 state; the kT/C of each island (C1, C2, wiring and the input pair's
+gates, read from the extracted cell at the corner) as its switch opens; and
+the output noise at the strobe, from .noise in the phi2 state, divided by
+the CDS gain of 16. The sum is multiplied by the bleeder's attenuation of
+1.5 at the normal trip. The estimate counts the summing-node switch twice
+and includes the noise of the bench's 3 kOhm input sources, so it errs
+high. The noise is not part of the offset figure above.
+
+The figures below come from ``signoff sim signoff/krimar.toml noise`` at
+the four corners on the extracted preamplifier, not from a sign-off run.
+The row read_noise (at most 0.5 mV at the fuse node, ss_cold and ff_hot)
+was not yet part of the sign-off run of section 4. A fuse nearer than the
+flip band to its part's own trip can read differently on repeated reads
+(the other way on more than one read in a million).
+
+=============  ===================  ======================  ===============
+Corner         Input (uV rms)       Fuse node (mV rms)      Flip band (mV)
+=============  ===================  ======================  ===============
+tt             190                  0.28                    1.35
+ss_cold        159                  0.24                    1.14
+ff_hot         233                  0.35                    1.66
+ff_hot_rwcs    232                  0.35                    1.66
+=============  ===================  ======================  ===============
+
 5 Timing
 ========
 

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
-# loop.py    loop gain and phase margin from Tian probes
+# loop.py    loop gain and phase margin from AC probe tables
 # ------------------------------------------------------------------------------
-"""Phase margin of a loop broken by a Tian probe, worst over several runs."""
+"""Phase margin of a loop from Tian probes or from two injections, worst over several runs."""
 
 import argparse
 import sys
@@ -11,27 +11,35 @@ import numpy as np
 
 from .waves import MeasureError, numeric_rows, run_folder
 
-PROBES = ("vf", "vr", "if")
+TIAN = ("vf", "vr", "if")
+SPLIT = ("forward", "feedback")
+MARGIN = "phase_margin_deg"
 
 
 def read_probes(path):
-    """Frequency and the complex vf, vr and if columns of an AC wrdata file.
+    """Frequency and the complex probe columns of an AC wrdata file.
 
     The file has a header line, then frequency and a real and imaginary
-    column for each probe.
+    column for each probe: vf, vr and if of a Tian probe, or forward and
+    feedback of a loop opened at two nodes.
     """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["frequency"] + [name for name in PROBES for _ in (0, 1)]:
-        raise MeasureError(f"{path}: header is not frequency and {' '.join(PROBES)}")
-    table = numeric_rows(path, lines[1:], 1 + 2 * len(PROBES), first=2)
+    header = lines[0].split() if lines else []
+    for names in (TIAN, SPLIT):
+        if header == ["frequency"] + [name for name in names for _ in (0, 1)]:
+            break
+    else:
+        raise MeasureError(f"{path}: header is not frequency and {' '.join(TIAN)}, "
+                           f"nor frequency and {' '.join(SPLIT)}")
+    table = numeric_rows(path, lines[1:], 1 + 2 * len(names), first=2)
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency does not rise")
     probes = {name: table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index]
-              for index, name in enumerate(PROBES)}
+              for index, name in enumerate(names)}
     return frequency, probes
 
 
@@ -45,6 +53,22 @@ def loop_gain(vf, vr, current):
     voltage_ratio = -vr / vf
     current_ratio = (1 - current) / current
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def split_gain(forward, feedback):
+    """Loop gain of a loop opened at two nodes.
+
+    forward and feedback are the two node-voltage ratios around the loop,
+    each from a run with current injected at its own first node.  Their
+    product closes the loop, and negative feedback makes it negative.
+    """
+    return -forward * feedback
+
+
+def probe_gain(probes):
+    if "forward" in probes:
+        return split_gain(probes["forward"], probes["feedback"])
+    return loop_gain(probes["vf"], probes["vr"], probes["if"])
 
 
 def phase_margin(frequency, gain):
@@ -88,15 +112,17 @@ def gain_margin(frequency, gain):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("tables", nargs="+", help="wrdata files of vf, vr and if, one per run")
-    parser.add_argument("--figure", default="phase_margin_deg")
+    parser.add_argument("tables", nargs="+", help="wrdata files of vf, vr and if, or of forward and feedback, one per run")
+    parser.add_argument("--figure", default=MARGIN,
+                        help="name of the margin; a prefix before phase_margin_deg goes on the other figures too")
     args = parser.parse_args(argv)
+    prefix = args.figure[:-len(MARGIN)] if args.figure.endswith(MARGIN) else ""
     results = []
     try:
         folder = run_folder()
         for name in args.tables:
             frequency, probes = read_probes(folder / name)
-            gain = loop_gain(probes["vf"], probes["vr"], probes["if"])
+            gain = probe_gain(probes)
             crossover, margin = phase_margin(frequency, gain)
             low_gain = 20 * np.log10(abs(gain[0]))
             results.append((margin, crossover, low_gain, gain_margin(frequency, gain), name))
@@ -108,11 +134,11 @@ def main(argv=None):
         print(f"{name}: {margin:.2f} deg at {crossover / 1e6:.4g} MHz, {low_gain:.1f} dB at low frequency, {room}")
     margin, crossover = min(results, key=lambda result: result[0])[:2]
     print(f"{args.figure} = {margin:.4g}")
-    print(f"crossover_mhz = {crossover / 1e6:.4g}")
-    print(f"low_gain_db = {min(result[2] for result in results):.4g}")
+    print(f"{prefix}crossover_mhz = {crossover / 1e6:.4g}")
+    print(f"{prefix}low_gain_db = {min(result[2] for result in results):.4g}")
     rooms = [result[3] for result in results if result[3] is not None]
     if rooms:
-        print(f"gain_margin_db = {min(rooms):.4g}")
+        print(f"{prefix}gain_margin_db = {min(rooms):.4g}")
     return 0
 
 

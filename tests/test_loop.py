@@ -114,3 +114,48 @@ def test_gain_margin_of_a_three_pole_loop():
     want = -20 * np.log10(np.abs(two_pole(300, 50e3, 30e6, corner) / (1 + 1j * corner / 300e6)))
     assert loop.gain_margin(FREQUENCY, gain_curve) == pytest.approx(want, abs=0.3)
     assert loop.gain_margin(FREQUENCY, two_pole(300, 50e3, 30e6)) is None
+
+
+# Loop opened at two nodes
+
+def write_split(path, frequency, forward, feedback):
+    with open(path, "w") as handle:
+        handle.write(" frequency forward forward feedback feedback\n")
+        for row in zip(frequency, forward, feedback):
+            handle.write(" ".join(f"{value.real:.9e} {value.imag:.9e}" if index else f"{value.real:.9e}"
+                                  for index, value in enumerate(row)) + "\n")
+
+
+def split(gain_curve, feedback=0.1):
+    """An inverting forward path and a passive feedback factor whose loop gain is gain_curve."""
+    return -gain_curve / feedback, np.full_like(gain_curve, feedback)
+
+
+def test_split_product_is_the_loop_gain():
+    gain_curve = two_pole(300, 50e3, 30e6)
+    assert np.allclose(loop.split_gain(*split(gain_curve)), gain_curve)
+
+
+def test_split_tables_print_the_worst_under_the_prefix(run_dir, capsys):
+    write_split(run_dir / "wide", FREQUENCY, *split(two_pole(300, 50e3, 300e6), 0.25))
+    write_split(run_dir / "narrow", FREQUENCY, *split(two_pole(300, 50e3, 30e6), 0.09))
+    for order in (["wide", "narrow"], ["narrow", "wide"]):
+        assert loop.main(["--figure", "dm_phase_margin_deg"] + order) == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        crossover, margin = exact_margin(300, 50e3, 30e6)
+        assert float(figures["dm_phase_margin_deg"]) == pytest.approx(margin, abs=0.3)
+        assert float(figures["dm_crossover_mhz"]) == pytest.approx(crossover / 1e6, rel=0.01)
+        assert "crossover_mhz" not in figures
+
+
+def test_split_with_positive_feedback_fails(run_dir, capsys):
+    forward, feedback = split(two_pole(300, 50e3, 30e6))
+    write_split(run_dir / "positive", FREQUENCY, -forward, feedback)
+    assert loop.main(["positive"]) == 1
+    assert "reversed" in capsys.readouterr().err
+
+
+def test_split_header_of_another_kind_fails(run_dir):
+    (run_dir / "mixed").write_text(" frequency forward forward vr vr\n1 1 0 1 0\n2 1 0 1 0\n")
+    with pytest.raises(MeasureError, match="header"):
+        loop.read_probes(run_dir / "mixed")

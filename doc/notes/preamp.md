@@ -84,9 +84,9 @@ The load stack keeps 0.25 V above the sum of the two vdsat values. The bottom lo
 
 ## 5 Results
 
-The loop margins and cm_settle_mv of the first table are from benches/stability.sp (`signoff sim signoff/krimar.toml stability --schematic`), and the rest from benches/preamp_dev.sp (`make preamp-dev`), both run on the schematic netlist without wire estimates, with R4 at 2u and the oref divider of 6.25 kOhm units. The second table is the extracted cell.
+The loop margins and cm_settle_mv of the first table are from benches/stability.sp (`signoff sim signoff/krimar.toml stability --schematic`), and the rest from benches/preamp_dev.sp (`make preamp-dev`), both run on the schematic netlist without wire estimates, with R4 at 2u, the oref divider of 6.25 kOhm units and 7 fF of cap_cmim on each output in place of the latch. The second table is the extracted cell with the same load, and section 5.1 gives the stability bench with the latch's input pair.
 
-The stability bench breaks each loop with Tian's method at a loop-break port: the differential loop between hold_outp, hold_outn and the outputs, the CMFB loop between cc_cmfb and cmfb with the switches in their phi1 state, and the preset loop between rst_cmfb and cmfb with rst_n low. It probes only ports and the labelled nets xref, oref, vbias, hp and hn, so the extracted cell runs in it unchanged. In the phi1 state the summing nodes and the CMFB node get DC paths through 1 MH inductors for the operating point, and each DC drive reads and feeds its loop on the two sides of the probe, so the probe breaks it as well. In the preset loop the reset switches set those nodes, and the DC paths are open.
+The stability bench breaks each loop with Tian's method at a loop-break port: the differential loop between hold_outp, hold_outn and the outputs, the CMFB loop between cc_cmfb and cmfb with the switches in their phi1 state, and the preset loop between rst_cmfb and cmfb with rst_n low. It probes only ports and the labelled nets xref, oref, vbias, hp and hn, so the extracted cell runs in it unchanged, and it places the latch's input devices as kit devices, so signoff/preamp.toml runs it on the preamplifier alone. In the phi1 state the summing nodes and the CMFB node get DC paths through 1 MH inductors for the operating point, and each DC drive reads and feeds its loop on the two sides of the probe, so the probe breaks it as well. In the preset loop the reset switches set those nodes, and the DC paths are open.
 
 preamp_dev prints the open-loop gain of the OTA (the DC change of outp - outn over the change of xp - xn, phi1 state with the DC paths of the stability bench), the operating point of the table in section 4, the supply current without ibias (average from 600 to 800 ns), and a read after a saturated one. That read holds F at 0.3 V until 400 ns, then sets it 2.6 mV below S and runs a read as the sequencer does: SETTLE (rst_n low) from 400 to 450 ns, FLUSH, SENSE and the strobe at 550 ns. The closed-loop gain is the output at 800 ns over -2.6 mV, seven cycles after the reset, where the linear memory has died out. residue_mv is the difference between the outputs at 550 and 800 ns, referred to the input by that gain.
 
@@ -101,7 +101,7 @@ The figures of both benches are listed below.
 
 cm_settle_mv is taken with the reset released 300 ns after power-up, the earliest that the sequencer can end its first SETTLE cycle.
 
-The same bench on the extracted preamplifier (the layout of the layout notes, capacitance only, `signoff sim signoff/krimar.toml stability` at the four corners, which simulates the preamplifier's layout key) gives the figures below, with the oref divider of 6.25 kOhm units (section 7). The loop margins hold, and cm_settle_mv meets its 20 mV limit at every corner.
+The same bench on the extracted preamplifier (the layout of the layout notes, capacitance only, `signoff sim signoff/krimar.toml stability` at the four corners, which simulates the preamplifier's layout key) gives the figures below, with the oref divider of 6.25 kOhm units (section 7) and the 7 fF load. The loop margins hold, and cm_settle_mv meets its 20 mV limit at every corner.
 
 | Corner | dm_phase_margin_deg | cm_phase_margin_deg | preset_cm_phase_margin_deg | cm_settle_mv |
 |---|---|---|---|---|
@@ -115,6 +115,67 @@ On the schematic netlist with the same divider, which has no wiring capacitance,
 The supply current at tt splits into 48 uA of tail, 2 uA each in Mbm, the replica and the cascode bias, 3 uA in the xref branch and 16 uA in the oref divider.
 
 After a full-scale read (0.94 V of differential output at tt), the SETTLE reset leaves 0.63 mV at the input of the next read at tt and 0.75 mV at ff_hot_rwcs. That is about 1 % of the full-scale output, against 70 % when one FLUSH cycle followed the saturated read without a reset.
+
+### 5.1 Loop margins with the latch's input pair
+
+Each output of the stability bench is loaded by the StrongARM's input devices as kit devices of the latch's sizes: the 24u/0.25u input transistor, the shared 2u/0.5u tail device and the 0.5u/0.13u drain reset, held in the latch's reset state (lclk low), with 4 fF of wire as at the top level and the latch's own estimates of 2 fF on the tail and 1 fF on each drain. In that state the drain resets hold the drains on vss and the tail device is off, so the tail floats 8 to 27 mV above the gates (operating points at tt, ss_cold and ff_hot) and the pair adds little capacitance. The level that the tail keeps after a strobe was not simulated. The deck holds no other project cell, so it runs unchanged in signoff/preamp.toml.
+
+The four figures of the stability bench on the extracted cell are listed below, with the 7 fF load of the earlier deck (commit bb68eaf) and with the latch's input pair. Both sets come from `signoff sim ... stability` at the four corners on the same extraction; the new set is `signoff sim signoff/krimar.toml stability --corner tt,ss_cold,ff_hot,ff_hot_rwcs --out build/dev/stability`.
+
+| Corner | dm_phase_margin_deg, 7 fF / pair | cm_phase_margin_deg, 7 fF / pair | preset_cm_phase_margin_deg, 7 fF / pair | cm_settle_mv, 7 fF / pair |
+|---|---|---|---|---|
+| tt | 111.28 / 111.17 | 108.81 / 107.76 | 85.49 / 85.90 | 0.96 / 1.05 |
+| ss_cold | 115.97 / 115.37 | 107.01 / 105.89 | 73.76 / 74.01 | 0.06 / 0.04 |
+| ff_hot | 110.54 / 110.53 | 109.70 / 108.73 | 101.23 / 101.44 | 6.62 / 6.80 |
+| ff_hot_rwcs | 112.42 / 112.38 | 109.76 / 108.77 | 101.82 / 102.03 | 8.64 / 8.85 |
+
+`signoff sim signoff/preamp.toml stability --corner ss_cold` gives 115.37 degrees on the preamplifier alone (116.0 with the 7 fF load). The stability run takes 57 s of CPU at tt against 53 s with the 7 fF load (the two decks run side by side under /usr/bin/time, so both saw the same load on the machine).
+
+The amplify-phase loops close inside the cell, through C2 from the outputs to the summing nodes and through Cs on its phi2 switches, so no loop-break pin opens them. benches/amplify_loops.sp opens each at two nodes instead. A current injected at one node leaves every other node equation as it was, so the ratio of two node voltages in that run is the loop's transfer between them. The forward transfer of the differential loop is (outp - outn)/(xp - xn) with antisymmetric injection at the summing nodes, and its feedback transfer is (xp - xn)/(outp - outn) with injection at the outputs; the CMFB loop takes the output common mode over cmfb with injection at cmfb, and cmfb over the output common mode with injection at both outputs in phase. Minus the product of the two is a loop gain whose closed-loop poles are those of the amplifier, and meas/loop.py reads its margin as for a Tian probe. The state is phi2 with rst_n high, the summing nodes on the bench's 1 MH DC paths (each at oref - xref below its output) and the CMFB drive as in the stability bench.
+
+The same two-node split of the reset-phase differential loop gives 98.0, 103.2 and 96.4 degrees at tt, ss_cold and ff_hot, with crossovers of 27.0, 29.5 and 24.6 MHz, where Tian's probe at the hold-capacitor pins gives 111.2, 115.4 and 110.5 degrees at 22.6, 23.7 and 20.2 MHz (a development deck on the same netlist). The two open different loops: the Tian probe leaves the local loop through the pair's gate-drain capacitance closed, while the split at the summing nodes takes the hold capacitor and that capacitance together, so its figure is the lower one.
+
+The figures of `signoff sim signoff/krimar.toml amplify_loops --corner tt,ss_cold,ff_hot,ff_hot_rwcs --out build/dev/amplify_loops` on the extracted cell are listed below. Each row holds 60 degrees at every corner.
+
+| Corner | dm_phase_margin_deg | Crossover (MHz) | Loop gain at 10 kHz (dB) | cm_phase_margin_deg | Crossover (MHz) | Gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt | 101.9 | 14.0 | 15.4 | 86.0 | 44.0 | 21.4 |
+| ss_cold | 102.1 | 14.4 | 14.5 | 80.2 | 42.4 | 32.9 |
+| ff_hot | 100.9 | 13.2 | 16.0 | 89.5 | 34.9 | 17.8 |
+| ff_hot_rwcs | 102.2 | 13.1 | 14.8 | 89.5 | 35.7 | 17.8 |
+
+The differential loop has no -180 degree crossing below 10 GHz. The CMFB loop gain at 10 kHz is 1.0 to 1.2 dB under its value at 100 kHz, because the bench's CMFB drive, with its gain of 100, still passes some current through its 1 MH there. The run takes 6.6 s of CPU at tt.
+
+The amplify-phase differential loop crosses over at 13 to 14 MHz, under the 50 MHz of the architecture's budget. The forward gain at tt is 61 at 10 kHz and 1.6 at 100 MHz, so the OTA reaches unity near 150 MHz with its phi2 load, against the 500 MHz that the budget assumed. The latch's input pair is not the cause: with the 7 fF load of the earlier deck the crossover is 14.9 MHz at tt and 15.3 MHz at ss_cold (margins 102.2 and 102.6 degrees, development deck). No row holds the bandwidth (section 8).
+
+### 5.2 Read noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the read noise is an estimate from .noise in the two states of the CDS cycle plus one hand term. benches/noise.sp holds the preamplifier with the stability bench's load, DC paths and 3 kOhm input sources, which stand for the source resistance of F and S and are counted. It runs at the default solver, because KLU breaks .noise. Each part below is referred to the differential input F - S, and meas/noise.py sums them as independent parts and multiplies by 1.5 to refer the total to the fuse node. That factor is the bleeder's attenuation 1 + (R_F + R_ref)/R_b at the normal trip; at the trips of the low and high taps it is 1.375 and 1.75.
+
+| Part | What is integrated (10 kHz to 10 GHz) | Referred to the input by |
+|---|---|---|
+| Sampled island charge | phi1 state: ((C_island/C1) x - a - (C2/C1) b) of each half, the p half less the n half, halved (x summing node, a C1 plate, b C2 plate) | the expression itself |
+| Island kT/C | none: a charge variance of kT C_island per island as the summing-node switch opens | 1/(2 C1), so kT C_island/(2 C1^2) |
+| Amplify phase | phi2 state: outp - outn at the strobe | the CDS gain 2 C1/C2 = 16 |
+
+C1 is eight times one cap_cmim unit of 4.03 um x 4.03 um placed in the bench, read by AC at the corner. C_island is read from the extracted cell at the corner's operating point: with phi1 high and phi1a low, the outputs held by 1 F and the DC paths closed, an antisymmetric 1 MHz current into the summing nodes sees C1, C2, the wiring and the pair's gates. The differential reading counts the 6.9 fF between xp and xn twice. At 1 GHz the same reading falls to 200 fF at tt, because the input plates are no longer held through the input switch and the 3 kOhm source.
+
+The figures of `signoff sim signoff/krimar.toml noise --corner tt,ss_cold,ff_hot,ff_hot_rwcs --out build/dev/noise` on the extracted cell are listed below, in uV rms at the input except the last three columns. The row read_noise takes ss_cold and ff_hot.
+
+| Corner | C_island (fF) | C1 (fF) | Sampled island charge | Island kT/C | Amplify phase | Input total | Fuse node (mV) | Flip band (mV) | Guard band (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 350.9 | 200.0 | 123.8 | 134.8 | 49.2 | 189.5 | 0.284 | 1.35 | 4.35 |
+| ss_cold | 372.7 | 219.5 | 103.0 | 111.6 | 48.4 | 159.4 | 0.239 | 1.14 | 4.14 |
+| ff_hot | 328.2 | 180.6 | 152.8 | 166.3 | 57.1 | 232.9 | 0.349 | 1.66 | 4.66 |
+| ff_hot_rwcs | 328.6 | 180.6 | 151.8 | 166.4 | 56.3 | 232.2 | 0.348 | 1.66 | 4.66 |
+
+The estimate errs high in three ways. The phi1 part already holds the summing-node switch's own noise for a switch that opens at once, and the kT/C part counts the same switch again for one that opens slowly, with the whole island behind it. Both .noise parts keep the OTA's noise below the CDS corner, which the two samples of a cycle largely cancel, although the part below 1 MHz is only about 2 % of the variance. And the 3 kOhm sources add the thermal noise that the legs and the ladder would give. The phi1 spectrum still falls slowly at 10 GHz (0.8 nV/sqrt(Hz) at ff_hot), and the decade from 1 to 10 GHz holds about a sixth of the total variance there; the kT/C part covers the charge that the switch leaves above that. The input total stays under the figure of about 0.3 mV that the architecture (section 4) gives for kT/C on C1 at 125 C.
+
+The flip band is 4.753 sigma of the fuse-node noise: a fuse that far from its part's own trip reads the other way on one read in a million, and a fuse nearer than that can give different bits on repeated reads. The part's trip lies within the 3 mV offset limit of the nominal trip, so the guard band, 3 mV plus the flip band, is how far from the nominal trip a fuse must stand to read the same on every part and nearly every read: 4.7 mV at ff_hot, inside the 7 to 9 mV by which fuses at 0.9 and 1.1 R_ref stand from the normal trip. With the offsets of the CI run on commit 24dc2d5 (front page, section 2; sigma 0.49 mV and mean -0.75 mV at ff_hot), parts and reads together spread the trip by 0.60 mV sigma, and the mean minus 3 sigma moves from -2.23 to -2.55 mV.
+
+The row read_noise holds the fuse-node figure to 0.5 mV, so a fuse 3 mV from its trip, the width of the offset limit, stands 6 sigma away and reads the same way on all but about one read in 10^9. The run takes 7.3 s of CPU at tt.
+
+A copy of one oref divider unit (rppd 0.5u/12u, 6.23 kOhm at tt) sits alone in the deck, and its .noise density at 1 MHz equals 4kTR to within 0.1 % at the four corners (rppd_noise_ratio), so the kit's rppd is thermal in .noise; meas/noise.py fails a run where it is not. ngspice's per-device summaries (the pts_per_summary argument of noise) printed 0.032 for each summing-node switch against an integrated phi1 total of 0.00012 V, on the kit's OSDI devices, so only the totals are used, which agree with the integral of the spectra to 0.1 %.
 
 ## 6 Offset breakdown
 
@@ -186,6 +247,7 @@ The spread of about 1 mV over the corners stays in every case, so it is made nei
 - Preset loop short of margin. With R4 at 1u/0.13u, the common-mode loop that R4 closes in reset (the OTA outputs onto the CMFB gates and Cc, about 0.3 pF) had 59.5 degrees at ss_cold and 75.5 at tt, with the wire estimates still in the schematic. The on-resistance of R4 against the CMFB node places a pole near the crossover of that loop (130 MHz at ss_cold). R4 is now 2u/0.13u, which gives 68.2 degrees at ss_cold on the same netlist. A wider R4 puts more channel charge on the CMFB node when the reset opens, and cm_settle_mv at ff_hot rose from 13.9 to 17.7 mV. 1.5u gave 64.9 degrees and 15.7 mV, and 3u gave 71.9 degrees and 21.6 mV. A 1u PMOS on rst_n in parallel with R4 left the margin at 59.5 degrees.
 - Output common mode off at the first strobe on the extracted cell. cm_settle_mv was 14 to 70 mV against its 20 mV limit on the extracted preamplifier (4 to 18 mV on the schematic), with twelve 50 kOhm units in the oref divider, a 146 kOhm source. Waveforms of the start-up part of the stability bench at tt, run on a copy of the extracted deck, showed the cause: oref was still 33 mV under its final value when the first reset ended at 300 ns, dipped by another 40 mV at the release, when the C2 and Cs plates left the reset levels, and the switched-capacitor CMFB then carried the output common mode after oref at about 0.5 to 0.75 per cycle. The wiring capacitance of the drawn cell slowed oref further. Units of 12.5 kOhm gave 18.5 mV at ff_hot_rwcs, too close to the limit (`signoff sim` of the stability bench, extracted cell), and a 1 pF capacitor from oref to vss on top of them raised it to 26.7 mV (the start-up part on a copy of that extracted deck), since it slows the recovery as much as it damps the dip. The divider units are now 6.25 kOhm (rppd 0.5u/12u, an 18 kOhm source), which takes 14 uA more supply current at tt (preamp_dev on the schematic, 73.2 against 59.1 uA). On the extracted cell cm_settle_mv is now 0.06 to 8.6 mV over the four corners (CI run on commit 8c71d32) and 0.2 to 8.7 mV at the four crossings (`signoff sim crossings/crossings.toml stability`).
 - A saturated read is not cleared by the CDS cycles alone. When the output saturates in phi2, the island keeps a differential charge error of about 0.3 V, which the OTA cannot absorb through Chold in the next phi1. The error decays only through the Chold precharge, at 0.84 per cycle, whatever the OTA gain, so one FLUSH cycle leaves about 0.7 of a full-scale output. The sequencer therefore holds rst_n low for the SETTLE cycle of every read and margin step, which presets the island before FLUSH. An open fuse followed by an intact one on the low tap read wrong before this change and reads right after it (taps bench at tt).
+- Floating summing nodes in the noise bench. The first version took the rppd check's .noise after it had opened the summing nodes' DC paths, with phi1a still low, so the summing nodes floated. At ss_cold gmin and source stepping failed, and ngspice ran the noise analysis from the unconverged point without an error. The rppd check now runs in the island-capacitance state, before those paths open.
 
 ## 8 Open items
 
@@ -193,3 +255,5 @@ The spread of about 1 mV over the corners stays in every case, so it is made nei
 - On the schematic netlist alone, with no wiring capacitance, cm_settle_mv is 25.8 and 26.4 mV at ff_hot and ff_hot_rwcs, and the preset-state operating point at tt needs the transient operating point (section 5). The release of the reset is a step of 0.2 to 0.34 V in the output common mode, from the CMFB gate level to oref, and a preset that holds the outputs nearer oref would make the release gentler on both netlists.
 - The reset-phase differential loop gain is 10 dB, set by Chold against the gate-drain capacitance of the pair.
 - A read after a saturated one starts 0.6 to 0.75 mV off at the input (section 5), which the offset bench does not see, because each of its reads starts from the operating point with the legs off.
+- Loop bandwidth. On the extracted cell with the latch's input pair, the amplify-phase differential loop crosses over at 13 to 14 MHz over the four corners and the reset-phase loop at 20 to 24 MHz at tt, ss_cold and ff_hot (Tian probe at the hold-capacitor pins), against the 50 MHz of the architecture's budget (section 5.1). The OTA reaches unity near 150 MHz with its phi2 load. A 25 ns phase is then about two time constants of the amplify loop, so a read settles only in part before the strobe. The model bench's memory of 0.42 a cycle, against the linear estimate of 0.17 (section 2), may come from the same cause; that has not been tested. No row holds the bandwidth.
+- The read noise is an estimate (section 5.2). No transient with noise sources sized from the .noise runs (trrandom, seeded) has been run to check it, and the island's kT/C is a hand term.

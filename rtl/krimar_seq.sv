@@ -64,16 +64,20 @@ module krimar_seq (
     endfunction
 
     // States
-    // The low bit is amp_rst_n. It is low only in SETTLE and in RESET, which
-    // lasts until the first edge after the reset is released, so the
-    // preamplifier reset comes straight from a flop.
+    // The low bit is amp_rst_n. It is low only in the two SETTLE periods and
+    // in RESET, which lasts until the first edge after the reset is released,
+    // so the preamplifier reset comes straight from a flop. SETTLE lasts two
+    // periods because an open fuse read before leaves the read pin at the
+    // bench rail and the ladder lifted by the bleeder, and both must have
+    // settled before the reset ends and FLUSH samples the inputs.
     typedef enum logic [2:0] {
-        RESET   = 3'b000,
-        IDLE    = 3'b001,
-        SETTLE  = 3'b010,
-        FLUSH   = 3'b011,
-        SENSE   = 3'b111,
-        CAPTURE = 3'b101
+        RESET      = 3'b000,
+        IDLE       = 3'b001,
+        SETTLE     = 3'b010,
+        SETTLE_END = 3'b110,
+        FLUSH      = 3'b011,
+        SENSE      = 3'b111,
+        CAPTURE    = 3'b101
     } state_t;
 
     state_t state, state_next;
@@ -86,7 +90,8 @@ module krimar_seq (
     always_comb
         case (state)
             RESET, IDLE: state_next = state_t'(read_sync ? SETTLE : IDLE);
-            SETTLE:      state_next = FLUSH;
+            SETTLE:      state_next = SETTLE_END;
+            SETTLE_END:  state_next = FLUSH;
             FLUSH:       state_next = SENSE;
             SENSE:       state_next = CAPTURE;
             CAPTURE:     state_next = state_t'(read_sync || !last_step ? SETTLE : IDLE);

@@ -20,9 +20,13 @@ from pathlib import Path
 
 PERIOD = 50e-9
 EDGE = 0.2e-9
-RESET_RELEASE = 1.5 * PERIOD
-FIRST_SLOT = 4 * PERIOD
+RESET_RELEASE = 0.5 * PERIOD
+FIRST_SLOT = 2 * PERIOD
 TAIL = 10e-9
+
+# Read step of rtl/krimar_seq.sv in periods: SETTLE (two), FLUSH, SENSE, CAPTURE
+SETTLE_PERIODS = 2
+STEP_PERIODS = SETTLE_PERIODS + 3
 TAP_RATIOS = {0: 1.0, 1: 0.75, 2: 1.5, 3: 1.0}
 
 
@@ -70,7 +74,7 @@ def fuse_steps(slot, start):
     """(time, fuse) of each read of a slot.
 
     The first fuse is set before read_en rises. Reads held back to back start
-    every 4 periods (12 for a margin read) from the edge that enters SETTLE,
+    every 5 periods (15 for a margin read) from the edge that enters SETTLE,
     two edges after the one that first samples read_en; later fuses are set
     0.75 period into their read, after the data_valid or pass_valid pulse of
     the read before has been sampled.
@@ -83,7 +87,7 @@ def fuse_steps(slot, start):
 
 
 def read_periods(slot):
-    return 12 if slot.margin else 4
+    return 3 * STEP_PERIODS if slot.margin else STEP_PERIODS
 
 
 def pwl(points, high, low="0"):
@@ -180,14 +184,14 @@ def deck(title, slots, tables, stop=None):
 
 
 def read_schedule():
-    return [Slot(["norm_09"], enable=2.0), Slot(["norm_11"], enable=2.0), Slot(["norm_09"], enable=2.0),
-            Slot(["norm_11"], enable=1.0, phase=-10e-9)]
+    return [Slot(["norm_09"], periods=9, enable=2.0), Slot(["norm_11"], periods=9, enable=2.0),
+            Slot(["norm_09"], periods=9, enable=2.0), Slot(["norm_11"], periods=9, enable=1.0, phase=-10e-9)]
 
 
 def taps_schedule():
     # Five reads back to back on each tap; read_en falls during the fourth
     # read so that the fifth is the last.
-    return [Slot([f"{tap}_09", f"{tap}_11", f"{tap}_09", "open", "intact"], tap_sel=tap_sel, periods=24, enable=18.0)
+    return [Slot([f"{tap}_09", f"{tap}_11", f"{tap}_09", "open", "intact"], tap_sel=tap_sel, periods=30, enable=22.0)
             for tap_sel, tap in ((0, "norm"), (1, "low"), (2, "high"))]
 
 
@@ -195,29 +199,29 @@ def margin_schedule():
     # Margin reads back to back, each pair of 0.9 and 1.1 in both orders;
     # read_en falls during the seventh read so that the eighth is the last.
     fuses = ["low_09", "low_11", "low_09", "high_09", "high_11", "high_09", "open", "intact"]
-    return [Slot(fuses, margin=True, periods=12 * len(fuses) + 4, enable=12.0 * len(fuses) - 6)]
+    return [Slot(fuses, margin=True, periods=15 * len(fuses) + 4, enable=15.0 * len(fuses) - 6)]
 
 
 def latency_schedule():
     # The margin read's fuse is above every tap, so it passes and pass leaves
     # its reset level.
-    return [Slot(["norm_11"], periods=10, enable=2.0, phase=1e-9),
-            Slot(["high_11"], margin=True, periods=18, enable=2.0, phase=1e-9)]
+    return [Slot(["norm_11"], periods=11, enable=2.0, phase=1e-9),
+            Slot(["high_11"], margin=True, periods=21, enable=2.0, phase=1e-9)]
 
 
 def supply_schedule():
-    return [Slot(["norm_11"], periods=24, enable=22.0)]
+    return [Slot(["norm_11"], periods=26, enable=24.0)]
 
 
 # Averaging window of the supply bench: four reads of continuous reading,
 # from 50 ns after the first read's SETTLE edge. Its post script is given
 # the same window.
-SUPPLY_WINDOW = (FIRST_SLOT + 4 * PERIOD, FIRST_SLOT + 20 * PERIOD)
+SUPPLY_WINDOW = (FIRST_SLOT + 4 * PERIOD, FIRST_SLOT + (4 + 4 * STEP_PERIODS) * PERIOD)
 
 
 def waves_schedule():
     # A single read of a blown-side fuse, then a margin read that passes.
-    return [Slot(["norm_11"], periods=8, enable=1.0), Slot(["high_11"], margin=True, periods=16, enable=1.0)]
+    return [Slot(["norm_11"], periods=9, enable=1.0), Slot(["high_11"], margin=True, periods=19, enable=1.0)]
 
 
 def main(argv=None):

@@ -21,6 +21,11 @@ module krimar_seq_tb;
     localparam real NEAR_EDGE   = 0.1;
     localparam real WATCHDOG_NS = 2.0e6;
 
+    // Read step: SETTLE (two periods), FLUSH, SENSE, CAPTURE
+    localparam int SETTLE_PERIODS = 2;
+    localparam int STEP           = SETTLE_PERIODS + 3;
+    localparam int MARGIN_READ    = 3 * STEP;
+
     localparam logic [2:0] TAP_LOW  = 3'b001;
     localparam logic [2:0] TAP_NORM = 3'b010;
     localparam logic [2:0] TAP_HIGH = 3'b100;
@@ -189,7 +194,7 @@ module krimar_seq_tb;
 
     // Strobes
     // A strobe is lclk rising, clk with cds_en high. The preamplifier must have
-    // left reset two periods before it after one period in reset, and the legs
+    // left reset two periods before it after two periods in reset, and the legs
     // must have been on for the four periods ahead of SENSE.
     always @(negedge amp_rst_n) settle_fall = $realtime;
     always @(posedge amp_rst_n) settle_rise = $realtime;
@@ -205,7 +210,7 @@ module krimar_seq_tb;
         if (cds_en === 1'b1) begin
             strobe_taps.push_back(taps());
             strobe_settled.push_back(near($realtime - settle_rise, 2 * PERIOD)
-                                     && near(settle_rise - settle_fall, PERIOD));
+                                     && near(settle_rise - settle_fall, SETTLE_PERIODS * PERIOD));
             strobe_legs.push_back(leg_en === 1'b1 && $realtime - legs_rise > 5 * PERIOD - TOLERANCE);
         end
 
@@ -294,7 +299,7 @@ module krimar_seq_tb;
             if (n >= read_end && edge_read[n - 2] === 1'b1) begin
                 expect_read(edge_margin[n - 1], edge_choice[n - 1], ratio);
                 expected_start.push_back(edge_time[n]);
-                read_end = n + (edge_margin[n - 1] ? 12 : 4);
+                read_end = n + (edge_margin[n - 1] ? MARGIN_READ : STEP);
             end
     endtask
 
@@ -379,7 +384,7 @@ module krimar_seq_tb;
                     check($sformatf("%s.pass%0d", name, i), pass_bits[j] === expected_pass[i]);
                     if (i < valid_times.size())
                         check($sformatf("%s.pass_delay%0d", name, i),
-                              near(pass_times[j] - valid_times[i], 8 * PERIOD));
+                              near(pass_times[j] - valid_times[i], 2 * STEP * PERIOD));
                 end
                 j++;
             end
@@ -415,7 +420,7 @@ module krimar_seq_tb;
 
         ok = valid_times.size() == expected_start.size();
         foreach (valid_times[i])
-            if (i < expected_start.size() && !near(valid_times[i] - expected_start[i], 3.5 * PERIOD))
+            if (i < expected_start.size() && !near(valid_times[i] - expected_start[i], (STEP - 0.5) * PERIOD))
                 ok = 0;
         check({name, ".valid_times"}, ok);
 
@@ -423,7 +428,7 @@ module krimar_seq_tb;
         j  = 0;
         foreach (expected_margin[i])
             if (expected_margin[i]) begin
-                if (j >= pass_times.size() || !near(pass_times[j] - expected_start[i], 11.5 * PERIOD))
+                if (j >= pass_times.size() || !near(pass_times[j] - expected_start[i], (MARGIN_READ - 0.5) * PERIOD))
                     ok = 0;
                 j++;
             end
@@ -432,10 +437,10 @@ module krimar_seq_tb;
 
     task automatic judge_latency(input string name);
         if (valid_times.size() > 0) begin
-            check({name, ".latency"}, valid_times[0] - enable_rise <= 6.5 * PERIOD + TOLERANCE
-                                      && valid_times[0] - enable_rise > 5.5 * PERIOD);
+            check({name, ".latency"}, valid_times[0] - enable_rise <= (STEP + 2.5) * PERIOD + TOLERANCE
+                                      && valid_times[0] - enable_rise > (STEP + 1.5) * PERIOD);
             if (pass_times.size() > 0 && expected_margin[0])
-                check({name, ".pass_latency"}, pass_times[0] - enable_rise <= 14.5 * PERIOD + TOLERANCE);
+                check({name, ".pass_latency"}, pass_times[0] - enable_rise <= (MARGIN_READ + 2.5) * PERIOD + TOLERANCE);
         end
     endtask
 
@@ -488,7 +493,7 @@ module krimar_seq_tb;
         judge(name);
         judge_latency(name);
 
-        spacing = (margin ? 12 : 4) * PERIOD;
+        spacing = (margin ? MARGIN_READ : STEP) * PERIOD;
         ok = valid_times.size() == ratio_list.size();
         for (int i = 1; i < valid_times.size(); i++)
             if (!near(valid_times[i] - valid_times[i - 1], spacing)) ok = 0;
@@ -705,15 +710,16 @@ module krimar_seq_tb;
 
         // Reset in the middle of a read
         reset_read("reset_settle", 1'b0, 1.1, 2);
-        reset_read("reset_sense", 1'b0, 0.9, 4);
-        reset_read("reset_capture", 1'b0, 1.1, 5);
-        reset_read("reset_margin_low", 1'b1, 0.9, 8);
-        reset_read("reset_margin_high", 1'b1, 0.675, 13);
+        reset_read("reset_settle_end", 1'b0, 0.9, 3);
+        reset_read("reset_sense", 1'b0, 0.9, 5);
+        reset_read("reset_capture", 1'b0, 1.1, 6);
+        reset_read("reset_margin_low", 1'b1, 0.9, 10);
+        reset_read("reset_margin_high", 1'b1, 0.675, 16);
 
         // tap_sel and margin_en moved once, near every edge of a read
-        for (int half = 1; half <= 30; half++)
+        for (int half = 1; half <= 2 * MARGIN_READ + 6; half++)
             foreach (offsets[k]) begin
-                if (half <= 14) begin
+                if (half <= 2 * STEP + 6) begin
                     pins_at_edge($sformatf("edge_tap_%0d_%s", half, offset_names[k]),
                                  1'b0, 2'b01, 1'b0, 2'b10, 0.9, half, offsets[k]);
                     pins_at_edge($sformatf("edge_margin_on_%0d_%s", half, offset_names[k]),
@@ -726,10 +732,10 @@ module krimar_seq_tb;
         // read_en pulses near every edge while busy
         // At the last edge of a read only the pulse that rises ahead of it
         // comes while busy is high.
-        for (int half = 3; half <= 30; half++)
+        for (int half = 3; half <= 2 * MARGIN_READ + 6; half++)
             foreach (offsets[k])
-                if (half < 30 || offsets[k] < 0.0) begin
-                    if (half < 14 || half == 14 && offsets[k] < 0.0)
+                if (half < 2 * MARGIN_READ + 6 || offsets[k] < 0.0) begin
+                    if (half < 2 * STEP + 6 || half == 2 * STEP + 6 && offsets[k] < 0.0)
                         enable_at_edge($sformatf("edge_enable_%0d_%s", half, offset_names[k]),
                                        1'b0, 2'b01, 0.825, half, offsets[k]);
                     enable_at_edge($sformatf("edge_enable_margin_%0d_%s", half, offset_names[k]),

@@ -150,19 +150,21 @@ def test_margin_fuse_changes_miss_both_valid_pulses():
     slot = gen_benches.margin_schedule()[0]
     start = gen_benches.FIRST_SLOT
     steps = gen_benches.fuse_steps(slot, start)
+    step = gen_benches.STEP_PERIODS
     assert len(steps) == 8
     # read_en 10 ns into the slot is first sampled one period into it, so
-    # margin reads start three periods into the slot and every 12 periods after it.
+    # margin reads start three periods into the slot and every three steps
+    # (15 periods) after it.
     first = start + 3 * PERIOD
-    assert steps[1][0] == pytest.approx(first + 12.75 * PERIOD)
+    assert steps[1][0] == pytest.approx(first + (3 * step + 0.75) * PERIOD)
     for index in range(len(steps) - 1):
-        read = first + 12 * PERIOD * index
+        read = first + 3 * step * PERIOD * index
         change = steps[index + 1][0]
-        assert not read + 3.5 * PERIOD <= change <= read + 4.5 * PERIOD
-        assert not read + 11.5 * PERIOD <= change <= read + 12.5 * PERIOD
+        assert not read + (step - 0.5) * PERIOD <= change <= read + (step + 0.5) * PERIOD
+        assert not read + (3 * step - 0.5) * PERIOD <= change <= read + (3 * step + 0.5) * PERIOD
     # read_en is still high when the seventh read ends and low when the last one does
     fall = start + slot.phase + slot.enable * PERIOD
-    assert first + 12 * PERIOD * 7 - 2 * PERIOD < fall < first + 12 * PERIOD * 8 - 2 * PERIOD
+    assert first + 3 * step * PERIOD * 7 - 2 * PERIOD < fall < first + 3 * step * PERIOD * 8 - 2 * PERIOD
 
 
 def test_margin_deck_carries_both_expected_bits():

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import json
+import re
+from pathlib import Path
 
 import pytest
 
@@ -83,11 +85,14 @@ def test_fuse_changes_miss_the_valid_pulses():
     start = 400e-9
     steps = gen_benches.fuse_steps(slot, start)
     period = gen_benches.PERIOD
-    # read_en at 410 ns is first sampled at 450 ns, so reads start at 550, 750, 950 ns,
-    # and each data_valid pulse is high from 3.5 to 4.5 periods into its read.
-    assert [when for when, _ in steps] == pytest.approx([395e-9, 787.5e-9, 987.5e-9])
+    step = gen_benches.STEP_PERIODS * period
+    # read_en at 410 ns is first sampled at 450 ns, so reads start at 550, 800, 1050 ns
+    # (five periods apart), and each data_valid pulse is high from 4.5 to 5.5
+    # periods into its read.
+    assert step == pytest.approx(250e-9)
+    assert [when for when, _ in steps] == pytest.approx([395e-9, 837.5e-9, 1087.5e-9])
     for index in range(len(steps) - 1):
-        valid = (550e-9 + 4 * period * index + 3.5 * period, 550e-9 + 4 * period * index + 4.5 * period)
+        valid = (550e-9 + step * index + step - 0.5 * period, 550e-9 + step * index + step + 0.5 * period)
         assert not valid[0] <= steps[index + 1][0] <= valid[1]
 
 
@@ -95,15 +100,15 @@ def test_deck_ends_just_after_the_last_valid_pulse():
     period = gen_benches.PERIOD
     # The last read pulse of the read deck rises 10 ns before its slot's edge,
     # so that edge samples it, SETTLE starts two periods later, and data_valid
-    # falls 4.5 periods into the read.
+    # falls 5.5 periods into the read.
     slots = gen_benches.read_schedule()
     starts, stop = gen_benches.schedule_times(slots)
-    fall = starts[-1] + 2 * period + 4.5 * period
+    fall = starts[-1] + 2 * period + 5.5 * period
     assert stop == pytest.approx(fall + gen_benches.TAIL)
-    # A margin read's pass_valid falls 12.5 periods into the read.
+    # A margin read's pass_valid falls 15.5 periods into the read.
     slots = gen_benches.latency_schedule()
     starts, stop = gen_benches.schedule_times(slots)
-    fall = starts[-1] + 3 * period + 12.5 * period
+    fall = starts[-1] + 3 * period + 15.5 * period
     assert stop == pytest.approx(fall + gen_benches.TAIL)
 
 
@@ -113,6 +118,13 @@ def test_supply_deck_covers_its_window():
     start, stop = gen_benches.SUPPLY_WINDOW
     assert f"tran 0.1n {(stop + gen_benches.TAIL) * 1e9:.1f}n 0 1n" in text
     assert start > gen_benches.FIRST_SLOT + 2 * gen_benches.PERIOD
+
+
+def test_supply_window_matches_the_configuration():
+    config = (Path(__file__).resolve().parents[1] / "signoff" / "krimar.toml").read_text()
+    match = re.search(r"meas\.supply --start (\S+) --stop (\S+)\"", config)
+    assert match, "no supply post script in signoff/krimar.toml"
+    assert (float(match[1]), float(match[2])) == pytest.approx(gen_benches.SUPPLY_WINDOW)
 
 
 def test_pwl_steps_keep_time_order():

@@ -86,11 +86,14 @@ pass_valid              output          high for one period when pass is new
 ======================  ==============  ==================================================================================
 
 read_en may rise, and tap_sel and margin_en may change, only while busy is
-low. tap_sel and margin_en are taken from the pins when the read starts, two
-or more periods after read_en rises, and must be held until then. A read
-starts again if read_en is still high two periods before the end of the
-current one, so read_en must fall within three periods of its rise for a
-single read.
+low. tap_sel and margin_en are registered on every rising clk edge, and a
+read takes them as registered one period before it starts, one to two
+periods after read_en rises, so they must be held from the rise of read_en
+until busy falls. A read starts again if read_en is still high two periods
+before the end of the current one, so read_en must fall within three
+periods of its rise for a single read. A pin that changes while busy is
+high never selects two taps or none: every code of the mode register is a
+whole mode.
 
 3 Operating conditions
 ======================
@@ -409,8 +412,9 @@ ff_hot_rwcs    232                  0.35                    1.66
 ========
 
 The sequencer is a Moore machine on the rising clk edge. read_en passes a
-two-flop synchroniser, and each read or margin step then runs the four
-states below. The clock generator has no reset, so the phases of the
+two-flop synchroniser, margin_en and tap_sel are registered on every rising
+edge into a two-bit mode register, and each read or margin step then runs
+the states below. The clock generator has no reset, so the phases of the
 preamplifier run whenever clk runs: phi1 (reset and sample) while clk is
 high, phi2 (amplify) while clk is low. While rst_n is low the sequencer
 holds amp_rst_n low, which keeps the preamplifier in reset with its CMFB
@@ -419,7 +423,7 @@ capacitors preset.
 =========  ========  ==============================================================
 State      Length    Action
 =========  ========  ==============================================================
-SETTLE     1 period  taps switched, preamplifier held in reset (amp_rst_n low)
+SETTLE     2 periods taps switched, preamplifier held in reset (amp_rst_n low)
 FLUSH      1 period  one CDS cycle on the new inputs after the reset
 SENSE      1 period  the CDS cycle that is decided; cds_en rises at its falling edge
 CAPTURE    1 period  lclk strobes at its rising edge; cmp_q is taken at its falling
@@ -430,7 +434,10 @@ A margin read runs these states on the normal tap, then on the low tap and
 then on the high tap. data and data_valid come after the normal tap, as in a
 single read, and pass and pass_valid after the high tap. The legs are on
 from the rise of read_en (leg_en is read_en or busy), so the fuse node has
-settled for at least four periods when SENSE samples it.
+settled for at least five periods when SENSE samples it. SETTLE lasts two
+periods so that a read does not remember the fuse read before it: an open
+fuse leaves the iread pin at the bench rail and the ladder lifted by the
+bleeder, and both must have settled before the reset ends (section 4.2).
 
 The timing of a read at 20 MHz is given below from the sequencer's design.
 The measured latency is the read_latency row of section 4.
@@ -438,11 +445,11 @@ The measured latency is the read_latency row of section 4.
 =====================================================  =======  ===========
 Interval                                               Periods  At 20 MHz
 =====================================================  =======  ===========
-read_en to data_valid, worst enable phase              6.5      325 ns
-data_valid to pass_valid, margin read                  8        400 ns
-read_en to pass_valid, margin read, worst phase        14.5     725 ns
-Back-to-back single reads, read_en held                4        200 ns
-Back-to-back margin reads, read_en held                12       600 ns
+read_en to data_valid, worst enable phase              7.5      375 ns
+data_valid to pass_valid, margin read                  10       500 ns
+read_en to pass_valid, margin read, worst phase        17.5     875 ns
+Back-to-back single reads, read_en held                5        250 ns
+Back-to-back margin reads, read_en held                15       750 ns
 =====================================================  =======  ===========
 
 The waveforms of a single read and a margin read are shown in section 6.

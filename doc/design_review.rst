@@ -160,7 +160,8 @@ short form with what was done.
        cycle later than read_en.
      - serious
      - Only read_en is synchronised; tap_sel and margin_en are taken from
-       the pins when the read starts, two or more periods later.
+       the pins when the read starts, two or more periods later. Since W5
+       both pins pass through a mode register instead.
      - Bench ``taps`` changes tap_sel with the rise of read_en; bench
        ``sequencer`` changes tap_sel and margin_en while busy is high and
        checks that the running read keeps its tap.
@@ -264,7 +265,95 @@ it, and the other blocks as schematics with their estimated wire loads.
        ``preamp-dev``).
      - Bench notes and README.
 
-4 Planted faults
+4 Review of the whole specification as built
+============================================
+
+The release state was read against the specification: leaf netlists and
+their xschem sources, the layout script and picture, the top level, the
+sequencer and its cells, the model, every bench deck, post script and
+sign-off configuration, the notes, the datasheet, and the logs of a sign-off
+run on a clean clone. The cases below were found there, with B7 from the
+review of the bank plan, which concerns the path as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Noise had only a hand estimate. The kT/C of the island that phi1a
+       traps is about as large as the offset sigma at 125 C.
+     - serious
+     - Noise estimated from .noise of the preamplifier in its phi1 and phi2
+       states plus the sampled kT/C of each island, referred to the fuse
+       node by the bleeder's factor (preamplifier notes, section 5.2).
+     - Bench ``noise``, row read_noise (at most 0.5 mV rms, ss_cold and
+       ff_hot); datasheet section 4.1 gives the estimate and the spread of
+       repeated reads.
+   * - W2
+     - CI took about 13,400 s of CPU on the slower machine, 112 minutes on
+       two cores before the build and tests.
+     - serious
+     - Offset and trip reads start from an operating point with the legs on
+       (160 ns a read against 260 ns), whole-path decks start the first read
+       four periods earlier and end after the last valid pulse, and the
+       sequencer has 20 flip-flops in place of 25 (886 transistors against
+       1112). No read, order, step, corner or sample count changed.
+     - ``.ci/run`` prints its CPU time; the README records it with the wall
+       time; bench notes, section 4, time each changed bench old and new.
+   * - W3
+     - The offset bench took R_ref from the tap node, (5 V_S - V_F) /
+       (4 I_ref), which includes the tap switch's drop under the bleeder
+       current: 16 Ohm (0.33 mV) high at ff_hot sample 1 and about 20 Ohm
+       (0.41 mV) low at ff_hot_rwcs.
+     - minor
+     - R_ref from the normal tap's ladder node with the bleeder's share taken
+       out, (V_4 - (V_F - V_S) / 4) / I_ref, in the offset and the model's
+       trip bench (within 0.2 Ohm of the converged value).
+     - tests/test_offset_search.py checks R_ref to 0.05 Ohm on a stand-in
+       with a tap switch; rows offset and offset_stretch rerun.
+   * - W4
+     - The stability bench loaded each output with 7 fF of cap_cmim and
+       analysed phi1 only.
+     - minor
+     - Each output carries the StrongARM's input devices in their reset
+       state and 4 fF of wire; the amplify-phase differential loop and the
+       CMFB loop with Cs across Cc are analysed too.
+     - Rows amplify_phase_margin and amplify_cmfb_phase_margin (bench
+       ``amplify_loops``, every corner) and the four rows of bench
+       ``stability``.
+   * - W5
+     - margin_en and tap_sel were taken straight from the pins on the
+       reload edge, so a change at that edge could register two taps or
+       none.
+     - minor
+     - Both pins are registered on every rising edge into a two-bit mode
+       register whose every code is a whole mode, and the taps load from it.
+       The clock_phases bench measures the second period, since at ss_cold
+       its operating point comes from ngspice's transient fallback.
+     - Bench ``sequencer`` (row sequencer_bench): tap_sel and margin_en
+       moved at and around every edge of single and margin reads, read_en
+       pulses while busy, random pins, one-hot taps checked at every edge;
+       rows of bench ``clock_phases``.
+   * - W6
+     - The datasheet said the phases run while rst_n is high, the README
+       named a pending sequencer finding that did not exist and a pin
+       tap_sel[1:0], and the CI time in the documents was stale.
+     - minor
+     - Documents corrected. A build with a wrong PDK_ROOT stops at a kit
+       check, failed targets are deleted, ``.ci/run`` makes a virtual
+       environment where python3 refuses installs, ``make run`` says what it
+       runs, and ``make help`` lists the targets. The integration items
+       belong to the macro.
+     - ``make kit`` with PDK_ROOT set to a folder without the kit; the
+       set-up script run on the system Python.
+@B7@
+
+5 Planted faults
 ================
 
 Each planted fault is a patch that ``signoff`` applies to a copy of the

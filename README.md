@@ -58,15 +58,18 @@ The top level, `krimar` in `spice/krimar.spice`, has the pins below.
 | pass_valid | output | high for one period when pass is new |
 
 read_en may rise, and tap_sel and margin_en may change, only while busy is
-low. tap_sel and margin_en are taken from the pins when the read starts, two
-or more periods after read_en rises, and must be held until then. A read
-starts again if read_en is still high two periods before the end of the
-current one, so read_en must fall within three periods of its rise for a
-single read. A read_en pulse while busy is high lies outside these rules: it
-is ignored during the synchroniser and SETTLE, and starts one more read when
-it falls in FLUSH, SENSE or CAPTURE. Data comes 6.5 periods after read_en at
-the worst enable phase (325 ns at 20 MHz), in both modes; in a margin read
-pass follows 8 periods later.
+low. tap_sel and margin_en are registered on every rising clk edge, and a
+read takes them as registered one period before it starts, one to two
+periods after read_en rises, so they must be held from the rise of read_en
+until busy falls. A read starts again if read_en is still high two periods
+before the end of the current one, so read_en must fall within three
+periods of its rise for a single read. A pin that changes while busy is high
+lies outside these rules, and the sequencer testbench checks what it gives:
+the taps stay one-hot, and a read_en pulse starts one more read only when
+the synchronised read_en is high at the edge that ends the last CAPTURE.
+Data comes 7.5 periods after read_en at the worst enable phase
+(375 ns at 20 MHz), in both modes; in a margin read pass follows 10 periods
+later.
 
 ## 2 Results
 
@@ -149,6 +152,14 @@ Two commands do the whole set-up and the work:
 | `make run` | builds the schematic netlists, the preamplifier layout and the synthesised sequencer, then runs one read bench at typical on the extracted preamplifier (fuses at 0.9 and 1.1 of R_ref, both orders, and a one-period read_en pulse) |
 | `make tests` | runs the pytest tests of the measurement, netlist and layout scripts |
 
+Both check the kit under `PDK_ROOT` first and stop with the missing file
+when it is not there, and a target whose recipe fails is deleted, so the
+next `make` builds it again. `make help` lists every target. `make tests`
+installs numpy and pytest when python3 lacks them; where python3 refuses
+installs, as a system Python does, scripts/python_env.sh makes a virtual
+environment in `.venv` that sees the system's packages, and the Makefile
+puts it first on PATH.
+
 `make signoff` runs the whole sign-off of the read path, as CI does in
 `.ci/run`, which also signs off the drawn preamplifier alone
 (`signoff/preamp.toml`). The targets below run outside CI, and their results
@@ -162,6 +173,7 @@ are kept in the design notes.
 | `make legs-dev`, `strongarm-dev`, `preamp-dev` | the development benches of the sense legs, the latch and the preamplifier |
 | `make model-sweeps` | the real-number model's trip ratio of each tap over -40 to 125 C and its margin reads over fuse ratios 0.5 to 2 (model notes) |
 | `make logic-bench`, `flow` | the sequencer's testbench and reset test, and the sequencer through the OpenROAD flow |
+| `make history-path` | the read-history searches through the whole path with the synthesised sequencer, normal tap and both margin steps, at tt and ff_hot (read-history notes) |
 | `make plots PLOT_LABEL=...` | the datasheet's curves, from the last sign-off run, the waves and transfer benches and the model sweep |
 
 ## 4 Tools
@@ -187,7 +199,7 @@ that failed is on the pending list.
 | `model/` | the real-number model of the analog path, krimar_core_model.sv |
 | `tb/` | the sequencer's testbench and its reset test |
 | `flow/` | the OpenROAD flow settings, constraints and run script of the sequencer |
-| `scripts/` | schematic generators, synthesis script, the writer of the sequencer's SPICE, the generator of the whole-path decks, the mismatch-split netlist writer, the datasheet's plots |
+| `scripts/` | schematic generators, synthesis script, the writer of the sequencer's SPICE, the generators of the whole-path and read-history decks, the Python set-up script, the mismatch-split netlist writer, the datasheet's plots |
 | `scripts/layout/` | the Magic script of the preamplifier, its EXTBlock pass, plot, coupling and kit-rule scripts |
 | `benches/` | ngspice decks, one for each figure; `model/` holds the decks and searches of the model bench, `logic/` the scripts of the logic benches |
 | `meas/` | measurement scripts that the benches run after ngspice, the model bench and the flow's report reader |

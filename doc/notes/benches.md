@@ -37,32 +37,47 @@ and finds the trip point of one mismatch sample by bisection on the fuse
 resistor. The figure is I_read (R_trip - R_ref), referred to the fuse node.
 
 R_ref of the sample comes from one operating point with the legs on and the
-fuse at 4 kOhm. The bleeder adds (V_F - V_S) / R_b at the normal tap, with
-R_b = 4 R_ref, so R_ref = (5 V_S - V_F) / (4 I_ref), and I_read is taken
-from the same point. At the operating point the preamplifier draws no charge
-from the tap. In a transient, R_ref computed from the same nodes moves by a
-few tenths of a percent with the sampling switches, so a value read there
-depends on the instant.
+fuse at 4 kOhm, on the ladder node of the normal tap (xladder.ladder4), which
+lies below the tap switch. The bleeder current (V_F - V_S) / R_b flows down
+the same four units, and R_b = 4 R_ref, so
 
-Each read is one transient, as the sequencer runs a read long after
-power-up, with the times below. The leg source carries a dc value that
-turns the legs on for the R_ref operating point, and each transient starts
-from the operating point at the time-zero values of its sources: supply up,
-legs off, preamplifier in reset.
+    R_ref = (V_4 - (V_F - V_S) / 4) / I_ref.
+
+I_read is taken from the same point. The model's trip bench takes R_ref the
+same way. On ff_hot sample 1 this estimate gives 3679.2 Ohm at once, where
+the fuse brought to the level of S in eight steps converges to 3679.0  Ohm.
+The estimates used before are both high there: (5 V_S - V_F) / (4 I_ref),
+which takes the tap node and so includes the switch's drop, gives
+3695.4 Ohm (0.33 mV at the fuse node), and three steps of the fuse toward S
+followed by V_4 / I_ref, as the trip bench did, gives 3685.9 Ohm (0.14 mV).
+
+Each read is one transient from an operating point with the legs on, the
+preamplifier in reset (amp_rst_n low) and clk high, which is the state of
+the first half of SETTLE in a read whose legs came on two or more periods
+earlier, as the sequencer turns them on. The times are below.
 
 | Time (ns) | Event |
 |---|---|
-| 0 | operating point, legs off, preamplifier in reset |
-| 20 | legs on (leg_en rises) |
-| 100 to 150 | SETTLE, amp_rst_n low from the start, released at 150 ns |
-| 150 to 200 | FLUSH |
-| 200 to 250 | SENSE, cds_en rises at 225 ns |
-| 250 | strobe (lclk rises) |
-| 260 | cmp_q taken, end of the transient |
+| 0 | operating point: legs on, preamplifier in reset, clk high |
+| 0 to 50 | SETTLE, one clock period with the reset held |
+| 50 | clk rises and the reset is released |
+| 50 to 100 | FLUSH |
+| 100 to 150 | SENSE, cds_en rises at 125 ns |
+| 150 | strobe (lclk rises) |
+| 160 | cmp_q taken, end of the transient |
 
-The sequencer turns the legs on two or more periods before SETTLE. Here they
-come on 80 ns before it, so the bench gives a read less time to settle than
-the sequencer does.
+The clocked SETTLE period is needed. Three variants of the read were run on
+ff_hot sample 1 at fuse-node inputs of -0.3, -0.1 and +0.1 mV, taking the
+preamplifier's differential output just before the strobe: the read above,
+the earlier read (legs off at the operating point, on at 20 ns, reset
+released at 150 ns), and a read whose reset is released at the operating
+point while phi1 is already on. The first two give the same gain (6.39 and
+6.40 at the preamplifier output per mV at the fuse node) and differ by
+0.05 mV referred to the fuse node. The third gives 7.27, 14 % more, and
+trips about 0.1 mV higher. A read that holds the legs on for three reset
+periods before the release differs from the read above by 0.04 mV. With
+clk low at the operating point, ss_cold sample 1 found no operating point
+at two of seven fuse values, so the point is taken with clk high.
 
 The bisection first spans plus and minus 1.6 mV at the fuse node around
 R_ref, in four reads, which leave a final step of 0.2 mV. When all four
@@ -72,44 +87,54 @@ sample takes four reads, or eight when its offset lies beyond 1.4 mV. The
 figure is the middle of the last interval. When the interval still touches
 the outer limit, the trip point lies beyond 4.6 mV, and the bench prints an
 ngspice error and no figure, so the run is voided. tests/test_offset_search.py
-runs the control section of the deck on a stand-in circuit with known trip
-points on both sides, inside and beyond 1.4 mV and beyond the range. On
-seeds 1 to 8 at the four corners, with the extracted preamplifier, this
-search gave the same 32 figures as the earlier five reads over plus and
-minus 3.2 mV, in 45 to 52 s a sample with eight runs at a time on the
-8 cores (`signoff sim`, outside CI). The bench uses reltol = 1e-3 and KLU, as the other whole-path benches do.
+runs the control section of the deck on a resistive stand-in with a bleeder
+and a tap switch, whose R_ref is 4.1 kOhm, with known trip points on both
+sides, inside and beyond 1.4 mV and beyond the range; it also checks R_ref
+to 0.05 Ohm, which the tap-node estimate misses by 3.5 Ohm. The bench uses
+reltol = 1e-3 and KLU, as the other whole-path benches do.
 
-The bench it replaced took R_ref in the transient at the end of FLUSH, spent
-its first read on a nominal 4 kOhm fuse to find it, and bisected plus and
-minus 10 % in seven more reads (0.13 mV steps). Its reads ran to 320 ns,
-with the legs on at 100 ns, the reset released at 200 ns and the strobe at
-300 ns. Both benches were run with `signoff sim signoff/krimar.toml offset
---corner tt --samples 5` on the same schematic netlists (seeds 1 to 5, one
-thread a run) on a shared 8-core machine, the old one from a copy of its
-deck under another bench name. The CPU times below are the run times of
-single-thread runs. The CI run of the old bench took 88 s a sample on an
-idle machine.
+The table below compares the bench with the one it replaced on seeds 1 to 4
+at each corner (`signoff sim signoff/krimar.toml offset --samples 4`, the
+same extracted preamplifier and schematic netlists, one thread a run, both
+on this 8-core machine while other runs shared it). The trip resistance
+R_trip = R_ref + offset / I_read is the quantity that the read decides; the
+offset figure also moves with R_ref, by -0.22 mV at ss_cold, +0.32 mV at
+ff_hot and -0.41 mV at ff_hot_rwcs. At tt the figures are equal and the
+trip resistances agree within 0.3 Ohm. At ff_hot they agree within 4 Ohm.
+At ss_cold three of four, and at ff_hot_rwcs two of four, new trips lie one
+step (10 to 11.4 Ohm, about 0.2 mV) higher. Two bisections on grids 11 or
+20 Ohm apart give that only when the trip itself rose by at least 1 Ohm, so
+the new read trips slightly higher there. The earlier read turned the legs
+on 130 ns before FLUSH from an operating point with them off, while the new
+one starts with the fuse node settled, as in a read whose legs came on two
+or more periods before SETTLE.
 
-| Seed | Old offset (mV) | New offset (mV) | Old R_ref (Ohm) | New R_ref (Ohm) | Old CPU (s) | New CPU (s) |
-|---|---|---|---|---|---|---|
-| 1 | 0.529 | 0.70 | 4009.5 | 4005.9 | 187 | 95 |
-| 2 | 0.773 | 0.90 | 4002.8 | 3999.0 | 194 | 103 |
-| 3 | 0.891 | 1.10 | 4013.4 | 4008.4 | 230 | 98 |
-| 4 | 0.523 | 0.70 | 4013.7 | 4008.1 | 217 | 93 |
-| 5 | 1.131 | 1.30 | 4008.7 | 4002.0 | 195 | 95 |
-| mean | 0.769 | 0.94 | | | 203 | 97 |
+| Corner, seed | Old R_ref (Ohm) | Old offset (mV) | New R_ref (Ohm) | New offset (mV) | R_trip new - old (Ohm) |
+|---|---|---|---|---|---|
+| tt, 1 | 4005.9 | 0.3 | 4006.1 | 0.3 | +0.2 |
+| tt, 2 | 3999.0 | 0.5 | 3998.9 | 0.5 | -0.1 |
+| tt, 3 | 4008.4 | -0.3 | 4008.7 | -0.3 | +0.3 |
+| tt, 4 | 4008.1 | 0.7 | 4008.3 | 0.7 | +0.3 |
+| ss_cold, 1 | 4350.5 | 0.5 | 4361.8 | 0.5 | +11.3 |
+| ss_cold, 2 | 4342.9 | 0.7 | 4354.1 | 0.7 | +11.1 |
+| ss_cold, 3 | 4353.1 | 0.3 | 4364.6 | 0.1 | +1.4 |
+| ss_cold, 4 | 4352.9 | 1.3 | 4364.2 | 1.3 | +11.4 |
+| ff_hot, 1 | 3695.3 | -0.5 | 3679.2 | -0.1 | +3.9 |
+| ff_hot, 2 | 3689.0 | -0.3 | 3672.4 | 0.1 | +3.4 |
+| ff_hot, 3 | 3697.6 | -1.3 | 3681.6 | -0.9 | +4.0 |
+| ff_hot, 4 | 3697.2 | -0.1 | 3681.2 | 0.3 | +4.0 |
+| ff_hot_rwcs, 1 | 4457.4 | 0.3 | 4477.7 | 0.1 | +10.3 |
+| ff_hot_rwcs, 2 | 4449.7 | 0.5 | 4469.8 | 0.3 | +10.1 |
+| ff_hot_rwcs, 3 | 4460.0 | -0.5 | 4480.6 | -0.9 | +0.5 |
+| ff_hot_rwcs, 4 | 4459.8 | 0.7 | 4480.3 | 0.3 | +0.4 |
 
-The new bench reads 0.13 to 0.21 mV higher. R_ref from the operating point
-is 3.6 to 6.7 Ohm lower than the old transient value, which accounts for
-0.07 to 0.13 mV, and the rest is within the steps of the two benches. A
-version with the reset released at 100 ns and the strobe at 200 ns read
-seed 5 at 1.3 mV, against 1.1 mV with the old timing and with the timing
-above (an earlier preamplifier netlist, with 22 dummy capacitors), so the
-later release was kept. A change in the device count of a cell moves the
-mismatch draws, so offsets of the same seed compare only on one netlist.
-The new bench also ran seeds 1 and 2 at the other corners on the same
-netlist, at 98 s a sample: 0.7 and 2.1 mV at ss_cold, -0.1 and 0.1 mV at
-ff_hot, 0.7 and 0.9 mV at ff_hot_rwcs.
+The 16 old runs took 57.9 s of CPU a sample at tt (4 samples, 231.7 s)
+and 58.8 s at the other corners (12 samples, 705.2 s); the 16 new runs took
+37.8 s a sample (605.5 s). A rusage profile of tt sample 1 gives one
+operating point in about 1 s and 430 iterations, and each read of 160 ns in
+7 to 8 s and about 2,700 iterations, against 18,128 iterations for a whole
+old sample. The read's cost lies in its six clock edges, not in its length:
+a read that started half a period later took 1 % fewer iterations.
 
 ## 3 Failures met
 
@@ -184,6 +209,7 @@ The changes below were tried on the same copies. None is taken.
 | trtol = 10 | 12 % fewer time points on the read deck | not compared |
 | abstol = 1e-8, vntol = 1e-4 | 9 % fewer iterations | not compared |
 | itl4 = 6 or 25 | no change | same iterations |
+| trtol = 10, offset bench of section 2 | 470 s against 606 s for 16 samples | 15 of 16 figures equal; ff_hot sample 2 moved by one step (0.1 to 0.3 mV), so it is not taken |
 
 The wall time of CI is set by two runs in a row. signoff starts the runs
 in the order of the rows of the locked limits, so the 120 offset samples
@@ -193,3 +219,42 @@ starts after them and takes 19 to 22 minutes for its 8 margin reads of
 600 ns, the table of the margin-read row, back to back. Together with the
 build, the drawn preamplifier's sign-off and the tests, CI takes 33 to
 39 minutes, against its aim of 30. The aim stays on the pending list.
+
+## 5 CPU time of the changed benches, old and new
+
+Every bench that changed was run once at tt (clock_phases at ss_cold, where
+its operating point is hardest) on this 8-core machine, the old one from a
+clone of commit 8efd684 and the new one from the working tree, started
+together so that both saw the same load of 10 to 13 runs. The figure is the
+user CPU time of `signoff sim` and its ngspice run (`/usr/bin/time`), which
+includes the extraction of the preamplifier. The offset figures are from
+the 16-sample runs of section 2.
+
+| Bench | Old (s) | New (s) | Change | What changed | Figures |
+|---|---|---|---|---|---|
+| offset, one sample | 57.9 | 37.8 | -35 % | reads from an operating point with the legs on, 160 ns a read against 260 ns; R_ref from one operating point | equal at tt; section 2 |
+| model | 171.4 | 124.5 | -27 % | trip reads as in the offset bench | trip_ratio_error_pct 0.5206 both; transistor_high one step apart (1.5012 against 1.4988) |
+| read | 487.9 | 362.3 | -26 % | reset released at 25 ns and first slot two periods after power-up (the earliest first read that the stability bench's cm_settled row covers), deck ends after the last valid pulse, smaller sequencer; 5-period reads | correct_fraction 1 both |
+| latency | 430.4 | 311.3 | -28 % | as read | read_ns 374.5 against 324.4, the second SETTLE period (read-history notes); pass_correct 1 both |
+| supply | 399.3 | 252.7 | -37 % | as read, window of four reads (1000 ns against 800 ns) | 117.1 uA against 120.4 uA |
+| taps | 929.3 | 863.2 | -7 % | as read; the deck runs 4.5 us against 4.1 us | correct_fraction 1 both |
+| margin | 1216.0 | 1166.0 | -4 % | as read; the deck runs 6.3 us against 5.5 us | correct_fraction 1 both |
+| clock_phases, 4 samples | 14.4 | 18.8 | +31 % | two periods, edges measured in the second | worst figures within 1 ps (clock generator notes) |
+| sequencer | 1.4 | 1.5 | | 8460 checks against 1174 | pass_fraction 1 both |
+
+The whole-path benches carry the synthesised sequencer, now 886
+transistors in 20 flip-flops against 1112 in 25 (sequencer notes), about
+nine tenths of whole-deck device count of before. The read-history mend adds
+a period to every read step, so the taps and margin decks simulate 10 and
+14 % longer than before and keep only a small part of the saving.
+
+`signoff/krimar.toml` runs, from the rows: offset 120 samples, read and
+latency at four corners, margin, taps and supply at tt, model at four
+corners, and the short benches. Taking the tt figures above for every
+corner, the old benches cost about 15,100 s of CPU and the new ones about
+11,700 s, with the rows added by the release repairs (read_history,
+amplify-phase margins, read noise) included: 23 % less. The printed CPU
+time of `.ci/run` is in the README, section 6. The levers that are left
+either move a figure or change a read (section 4), so the aim of a third
+less stays open on the pending list (ci_cpu).
+

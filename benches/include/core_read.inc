@@ -26,15 +26,17 @@ cp_bias  ibias  0 0.2p
 
 * Logic through kit inverters (sources carry the complements)
 * One read as the sequencer runs it, from an operating point with the legs
-* on, the preamplifier in reset and clk high. SETTLE is the first period,
-* the reset is released at the clk edge at 50 ns, one FLUSH cycle follows,
-* SENSE starts at 100 ns, the strobe comes at 150 ns and the decision is
-* taken 10 ns later. cds_en is high from mid-SENSE to mid-CAPTURE, as the
-* sequencer's falling-edge register gives it.
-* The clocked SETTLE cycle is kept: a read that released the reset at the
-* operating point, with phi1 already on, showed 14 % more gain and tripped
-* 0.1 mV higher at ff_hot. With clk low at the operating point, some samples
-* at ss_cold found no operating point at all.
+* on, the preamplifier in reset and clk high. The first period stands for
+* the sequencer's two SETTLE periods: from a settled operating point, one
+* clocked period in reset gives the state at the release within 0.04 mV of
+* three. The reset is released at the clk edge at 50 ns, one FLUSH cycle
+* follows, SENSE starts at 100 ns, the strobe comes at 150 ns and the
+* decision is taken 10 ns later. cds_en is high from mid-SENSE to
+* mid-CAPTURE, as the sequencer's falling-edge register gives it.
+* The clocked period in reset is kept: a read that released the reset at
+* the operating point, with phi1 already on, showed 14 % more gain and
+* tripped 0.1 mV higher at ff_hot. With clk low at the operating point,
+* some samples at ss_cold found no operating point at all.
 vs_clk  s_clk  0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 vs_rst  s_rst  0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 vs_leg  s_leg  0 0

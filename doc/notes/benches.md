@@ -53,13 +53,15 @@ followed by V_4 / I_ref, as the trip bench did, gives 3685.9 Ohm (0.14 mV).
 
 Each read is one transient from an operating point with the legs on, the
 preamplifier in reset (amp_rst_n low) and clk high, which is the state of
-the first half of SETTLE in a read whose legs came on two or more periods
-earlier, as the sequencer turns them on. The times are below.
+SETTLE in a read whose legs came on two or more periods earlier, as the
+sequencer turns them on. The sequencer holds the reset for two periods;
+from the operating point the bench holds it for one, which reaches the
+same state at the release (below). The times are below.
 
 | Time (ns) | Event |
 |---|---|
 | 0 | operating point: legs on, preamplifier in reset, clk high |
-| 0 to 50 | SETTLE, one clock period with the reset held |
+| 0 to 50 | one clock period with the reset held, standing for the sequencer's two SETTLE periods |
 | 50 | clk rises and the reset is released |
 | 50 to 100 | FLUSH |
 | 100 to 150 | SENSE, cds_en rises at 125 ns |

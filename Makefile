@@ -37,6 +37,7 @@ help:
 	@echo "make crossings       shortest bench of each block at the crossings (outside CI)"
 	@echo "make offset-breakdown  offset with mismatch in one block at a time (outside CI)"
 	@echo "make model-sweeps    model trip ratio over temperature and margin reads (outside CI)"
+	@echo "make history-path    read history through the whole path at tt and ff_hot (outside CI)"
 	@echo "make logic-bench     sequencer testbench and reset test"
 	@echo "make flow            sequencer through the OpenROAD flow"
 	@echo "make layout-plot, layout-rules, layout-coupling   layout picture and checks"
@@ -95,8 +96,9 @@ $(BUILD)/logic/krimar_seq.spice: $(BUILD)/logic/krimar_seq.json scripts/seq_spic
 # Bench decks
 # ------------------------------------------------------------------------------
 
-decks: scripts/gen_benches.py
-	$(PYTHON) scripts/gen_benches.py benches
+decks: scripts/gen_benches.py scripts/gen_history.py
+	$(PYTHON) -m scripts.gen_benches benches
+	$(PYTHON) -m scripts.gen_history benches
 
 # ------------------------------------------------------------------------------
 # Main job: one read bench at typical, then the whole sign-off
@@ -200,6 +202,27 @@ preamp-dev: netlists
 	    >$(BUILD)/dev/preamp_dev.toml
 	signoff sim $(BUILD)/dev/preamp_dev.toml preamp_dev --schematic --corner $(DEV_CORNERS) -j 2 \
 	    --out $(BUILD)/dev/preamp_dev
+
+# ------------------------------------------------------------------------------
+# Read history through the whole path, run by hand
+# ------------------------------------------------------------------------------
+
+HISTORY_CORNERS ?= tt,ff_hot
+HISTORY_BENCHES ?= history_path history_path_low history_path_high
+
+.PHONY: history-path
+
+# A whole-path search takes 6.5 to 13 us of simulated time, about 30 to 60
+# minutes of CPU a corner, so it stays out of CI.
+history-path: all
+	@mkdir -p $(BUILD)/history
+	printf 'include = "signoff/krimar.toml"\n' >$(BUILD)/history/history.toml
+	for bench in $(HISTORY_BENCHES); do \
+	    printf '\n[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\nminutes = 240\n' $$bench $$bench \
+	        >>$(BUILD)/history/history.toml; \
+	done
+	signoff sim $(BUILD)/history/history.toml $(HISTORY_BENCHES) --corner $(HISTORY_CORNERS) -j 3 \
+	    --out $(BUILD)/history/runs
 
 # ------------------------------------------------------------------------------
 # Model sweeps, logic benches and the sequencer's flow, run by hand

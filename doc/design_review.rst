@@ -300,7 +300,7 @@ review of the bank plan, which concerns the path as built.
      - serious
      - Offset and trip reads start from an operating point with the legs on
        (160 ns a read against 260 ns), whole-path decks start the first read
-       four periods earlier and end after the last valid pulse, and the
+       six periods earlier and end after the last valid pulse, and the
        sequencer has 20 flip-flops in place of 25 (886 transistors against
        1112). No read, order, step, corner or sample count changed.
      - ``.ci/run`` prints its CPU time; the README records it with the wall
@@ -351,7 +351,22 @@ review of the bank plan, which concerns the path as built.
        belong to the macro.
      - ``make kit`` with PDK_ROOT set to a folder without the kit; the
        set-up script run on the system Python.
-@B7@
+   * - B7
+     - A read remembered the fuse read before it: at tt the trip right
+       after an open fuse lay 4.75 mV above the trip right after an intact
+       one (whole path with the sequencer, normal tap). The open fuse
+       leaves the iread pin at the bench rail and the ladder lifted by the
+       bleeder, and both still moved when the reset ended and FLUSH sampled
+       the inputs.
+     - serious
+     - SETTLE lasts two periods, so the reset ends 62.5 ns after a fuse
+       change made 0.75 period into the read (read-history notes). Data
+       comes one period later (7.5 periods, 375 ns at 20 MHz).
+     - Row read_history (bench ``history``, analog path on the sequencer's
+       schedule, at most 0.2 mV, tt and ff_hot); ``make history-path`` runs
+       the same paired bisection through the whole path with the sequencer
+       on the normal tap and both margin steps, outside CI; row
+       read_latency.
 
 5 Planted faults
 ================

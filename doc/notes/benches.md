@@ -5,8 +5,11 @@
 The read, taps, margin, latency and supply decks are typed out by
 `scripts/gen_benches.py` from read schedules, so that the pin, fuse and
 expected-bit waveforms of one deck always agree. Each deck starts at power-up
-(the IP supply ramps in 20 ns), holds rst_n low until 275 ns, and counts its
-first read. The fuse is a set of bench resistors with tc1 = 3.1e-3 /K behind
+(the IP supply ramps in 20 ns), holds rst_n low until 25 ns, raises read_en
+at 110 ns, the earliest that the reset synchroniser allows, and counts its
+first read, whose preamplifier reset ends at 300 ns as in the stability
+bench's cm_settled row. Each deck ends 10 ns after the valid pulse of its
+last read. The fuse is a set of bench resistors with tc1 = 3.1e-3 /K behind
 ideal switches, so one transient can apply fuses in both orders. A second
 ladder fed by an ideal 20 uA gives R_ref at the run's corner and temperature
 from an operating point before the transient, and the fuse values are set
@@ -15,11 +18,16 @@ read path.
 
 | Deck | Reads | Simulated time | Post script |
 |---|---|---|---|
-| read | 0.9, 1.1, 0.9 of R_ref on the normal tap, then 1.1 from a one-period read_en pulse | 2.1 us | `meas.reads --reads 4` |
-| taps | 0.9, 1.1, 0.9 of the tap ratio, open, intact, back to back on each of the three taps | 4.1 us | `meas.reads --reads 15` |
-| margin | margin reads back to back: 0.9, 1.1, 0.9 of the low tap ratio, 0.9, 1.1, 0.9 of the high tap ratio, open, intact | 5.5 us | `meas.margin --reads 8` |
-| latency | single read of 1.1 R_ref, then a margin read of 1.1 times the high tap ratio, read_en rising 1 ns after a clk edge | 1.9 us | `meas.latency --reads 2`, then `meas.reads` on the pass bit |
-| supply | continuous reads; average over 16 periods (four reads) | 1.7 us | `meas.supply` |
+| read | 0.9, 1.1, 0.9 of R_ref on the normal tap, then 1.1 from a one-period read_en pulse | 1.84 us | `meas.reads --reads 4` |
+| taps | 0.9, 1.1, 0.9 of the tap ratio, open, intact, back to back on each of the three taps | 4.54 us | `meas.reads --reads 15` |
+| margin | margin reads back to back: 0.9, 1.1, 0.9 of the low tap ratio, 0.9, 1.1, 0.9 of the high tap ratio, open, intact | 6.29 us | `meas.margin --reads 8` |
+| latency | single read of 1.1 R_ref, then a margin read of 1.1 times the high tap ratio, read_en rising 1 ns after a clk edge | 1.59 us | `meas.latency --reads 2`, then `meas.reads` on the pass bit |
+| supply | continuous reads; average over 20 periods (four reads) | 1.31 us | `meas.supply` |
+
+The read-history decks (history, and history_path with its low and high
+margin-step variants) are typed out by `scripts/gen_history.py` from the
+same step timing, and search trips by bisection inside one transient; the
+read-history notes describe them.
 
 A deck with margin reads also carries the expected pass bit, which is high
 when the normal, low and high taps give the same bit. The data bit of a
@@ -254,7 +262,7 @@ a period to every read step, so the taps and margin decks simulate 10 and
 latency at four corners, margin, taps and supply at tt, model at four
 corners, and the short benches. Taking the tt figures above for every
 corner, the old benches cost about 15,100 s of CPU and the new ones about
-11,700 s, with the rows added by the release repairs (read_history,
+11,700 s, with the rows added since (read_history,
 amplify-phase margins, read noise) included: 23 % less. The printed CPU
 time of `.ci/run` is in the README, section 6. The levers that are left
 either move a figure or change a read (section 4), so the aim of a third

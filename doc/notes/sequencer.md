@@ -11,14 +11,17 @@ latch is taken on the falling edge half a period after the strobe.
 | RESET | 000 | until the first edge after reset release | preamplifier held in reset, legs off |
 | IDLE | 001 | | legs off unless read_en or busy is high |
 | SETTLE | 010 | 1 period | taps switched, preamplifier held in reset (amp_rst_n low) |
+| SETTLE_END | 110 | 1 period | preamplifier still held in reset |
 | FLUSH | 011 | 1 period | one CDS cycle on the new inputs |
 | SENSE | 111 | 1 period | the sensing CDS cycle; cds_en rises at its falling edge |
 | CAPTURE | 101 | 1 period | lclk strobes at its rising edge; cmp_q is taken at its falling edge |
 
 The low bit of the state code is amp_rst_n, so the preamplifier reset comes
-from a flip-flop with no gate behind it. A single read is SETTLE, FLUSH, SENSE
-and CAPTURE, after two periods of read_en synchroniser. A margin read runs
-the same four states on the normal tap (which gives data and data_valid),
+from a flip-flop with no gate behind it. A single read is SETTLE, SETTLE_END,
+FLUSH, SENSE and CAPTURE (five periods), after two periods of read_en
+synchroniser. SETTLE lasts two periods so that the inputs have settled from
+the fuse read before when the reset ends (read-history notes). A margin read
+runs the same five states on the normal tap (which gives data and data_valid),
 then on the low and on the high tap, and raises pass and pass_valid in the
 last CAPTURE. If the synchronised read_en is still high at the end of the
 last CAPTURE, the next read starts with SETTLE.
@@ -54,19 +57,21 @@ so all of them keep the new rule.
 
 ## 3 Timing
 
-The figures below follow from the state sequence. The latency bench measured
-324.3 to 324.7 ns from read_en to data_valid over the four corners, in both
-modes, on the schematic netlists with the sequencer as transistors (CI run of
-`signoff run signoff/krimar.toml`). With the smaller netlist of section 5 it
-measured 324.5 ns at tt (extracted preamplifier, other blocks schematic,
-`signoff sim signoff/krimar.toml latency --corner tt`).
+The figures below follow from the state sequence. With one SETTLE period
+the latency bench measured 324.3 to 324.7 ns from read_en to data_valid over
+the four corners, in both modes, on the schematic netlists with the
+sequencer as transistors (CI run on commit 24dc2d5), and 324.5 ns at tt with
+the smaller netlist of section 5. With two SETTLE periods and the mode
+register it measured 374.4 to 374.8 ns over the four corners (extracted
+preamplifier, other blocks schematic, `signoff sim signoff/krimar.toml
+latency` runs of `.ci/run` on a clean clone of commit 9a441f6).
 
 | Figure | Periods | At 20 MHz |
 |---|---|---|
-| read_en to data_valid, worst enable phase | 6.5 | 325 ns |
-| read_en to pass_valid, margin read, worst phase | 14.5 | 725 ns |
-| back-to-back single reads | 4 | 200 ns |
-| legs on before the SENSE phase that samples | at least 4 | 200 ns |
+| read_en to data_valid, worst enable phase | 7.5 | 375 ns |
+| read_en to pass_valid, margin read, worst phase | 17.5 | 875 ns |
+| back-to-back single reads | 5 | 250 ns |
+| legs on before the SENSE phase that samples | at least 5 | 250 ns |
 
 ## 4 Testbench
 
@@ -77,9 +82,9 @@ read), it moves the pins while busy is high in the cases below.
 
 | Case | Scenarios | What moves |
 |---|---|---|
-| edge_tap, edge_margin_on | 84 | tap_sel 01 to 10, or margin_en rising, near each of the 14 clock edges of a single read |
-| edge_margin_off | 90 | margin_en falling and tap_sel 00 to 01, near each of the 30 edges of a margin read |
-| edge_enable, edge_enable_margin | 116 | a second one-period read_en pulse near each edge from the third half-period to the last edge at which busy is high |
+| edge_tap, edge_margin_on | 96 | tap_sel 01 to 10, or margin_en rising, near each of the 16 clock edges of a single read |
+| edge_margin_off | 108 | margin_en falling and tap_sel 00 to 01, near each of the 36 edges of a margin read |
+| edge_enable, edge_enable_margin | 140 | a second one-period read_en pulse near each edge from the third half-period to the last edge at which busy is high |
 | scrambled | 48 | both pins set at random near every edge while read_en is held for 1 to 34 periods |
 
 Near an edge means 0.1 ns before it, at it or 0.1 ns after it. A pin moved
@@ -97,11 +102,11 @@ Every scenario is judged on the checks below.
 | taps | one-hot 10 ps after every rising and falling edge, and moved only on a rising edge where amp_rst_n falls, or in reset |
 | reads | as many data_valid pulses, pass_valid pulses and strobes as predicted, and the predicted tap at each strobe |
 | results | data and pass as the model gives them for the predicted taps |
-| pulse times | data_valid 3.5 periods and pass_valid 11.5 periods after the SETTLE edge of their read, each one period wide |
-| drive | SETTLE one period long, two periods before each strobe, and the legs on for five periods ahead of it |
+| pulse times | data_valid 4.5 periods and pass_valid 14.5 periods after the SETTLE edge of their read, each one period wide |
+| drive | the reset two periods long, ending two periods before each strobe, and the legs on for five periods ahead of it |
 | rest | busy falls once, and every output is back at rest afterwards |
 
-The bench makes 7483 checks. Two bits of a register splitting across an
+The bench makes 8460 checks with the two-period SETTLE (7483 with one). Two bits of a register splitting across an
 edge is a timing effect that a zero-delay simulation cannot show, so the
 bench holds the design to the pin timing instead. The RTL before the mode
 register took the pins on the edge that enters SETTLE and fails 242 checks

@@ -16,10 +16,10 @@ save vdd outp outn hold_outp hold_outn cmfb cc_cmfb rst_cmfb
 * Start-up
 * ------------------------------------------------------------------------------
 
-* The preamplifier reset is released 300 ns after power-up, the earliest the
-* sequencer can end its first SETTLE (two periods of reset synchroniser, two
-* of read_en synchroniser, one of SETTLE). First strobe two periods later at
-* 400 ns, final value at 750 ns.
+* The preamplifier reset is released 300 ns after power-up, 50 ns ahead of
+* the earliest end of the sequencer's first SETTLE (two periods of reset
+* synchroniser, two of read_en synchroniser, two of SETTLE). First strobe
+* two periods later at 400 ns, final value at 750 ns.
 * A 0.1 ns step: with 0.2 ns the run stalled at a phase edge at ff_hot_rwcs
 * (timestep too small at xref).
 tran 0.1n 760n 0 0.1n

@@ -7,8 +7,8 @@ The read, taps, margin, latency and supply decks are typed out by
 expected-bit waveforms of one deck always agree. Each deck starts at power-up
 (the IP supply ramps in 20 ns), holds rst_n low until 25 ns, raises read_en
 at 110 ns, the earliest that the reset synchroniser allows, and counts its
-first read, whose preamplifier reset ends at 300 ns as in the stability
-bench's cm_settled row. Each deck ends 10 ns after the valid pulse of its
+first read, whose preamplifier reset ends at 350 ns, 50 ns after the
+release of the stability bench's cm_settled row. Each deck ends 10 ns after the valid pulse of its
 last read. The fuse is a set of bench resistors with tc1 = 3.1e-3 /K behind
 ideal switches, so one transient can apply fuses in both orders. A second
 ladder fed by an ideal 20 uA gives R_ref at the run's corner and temperature
@@ -244,7 +244,7 @@ the 16-sample runs of section 2.
 |---|---|---|---|---|---|
 | offset, one sample | 57.9 | 37.8 | -35 % | reads from an operating point with the legs on, 160 ns a read against 260 ns; R_ref from one operating point | equal at tt; section 2 |
 | model | 171.4 | 124.5 | -27 % | trip reads as in the offset bench | trip_ratio_error_pct 0.5206 both; transistor_high one step apart (1.5012 against 1.4988) |
-| read | 487.9 | 362.3 | -26 % | reset released at 25 ns and first slot two periods after power-up (the earliest first read that the stability bench's cm_settled row covers), deck ends after the last valid pulse, smaller sequencer; 5-period reads | correct_fraction 1 both |
+| read | 487.9 | 362.3 | -26 % | reset released at 25 ns and first slot two periods after power-up (a first read whose reset ends 50 ns after that of the stability bench's cm_settled row), deck ends after the last valid pulse, smaller sequencer; 5-period reads | correct_fraction 1 both |
 | latency | 430.4 | 311.3 | -28 % | as read | read_ns 374.5 against 324.4, the second SETTLE period (read-history notes); pass_correct 1 both |
 | supply | 399.3 | 252.7 | -37 % | as read, window of four reads (1000 ns against 800 ns) | 117.1 uA against 120.4 uA |
 | taps | 929.3 | 863.2 | -7 % | as read; the deck runs 4.5 us against 4.1 us | correct_fraction 1 both |

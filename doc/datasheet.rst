@@ -535,10 +535,10 @@ yet. Their schematics carry estimated wire loads, and so does the top level.
 
 The items below were not run, or are not met, and are stated as such.
 
-- Noise. ngspice's devices are silent in a transient, and no .noise run of
-  the preamplifier has been made. A hand estimate of the kT/C noise sampled
-  on C1 (200 fF a side) at 125 C gives about 0.3 mV rms at the preamplifier
-  input, which is not part of the offset figure.
+- Noise in a transient. ngspice's devices are silent in a transient, so
+  the read noise of section 4.1 is an estimate from .noise and the kT/C of
+  the summing-node islands. No seeded transient run with noise sources has
+  checked it, and the offset figures hold no noise.
 - Layout beyond the preamplifier. The sense legs, the ladder, the latch,
   the clock generator and the top level are schematics with estimated wire
   loads. The sequencer is routed by the OpenROAD flow, but the transistor
@@ -554,6 +554,11 @@ The items below were not run, or are not met, and are stated as such.
 - Model offset. The model trips 0.1 to 0.8 % of the ratio below the
   transistors at every tap and corner (model notes); its source has not
   been traced.
-- CI time. CI takes 33 to 39 minutes against the aim of 30 (36.5 minutes
-  in the run of section 4), for the reasons given in the run-time section
-  of the repository's front page.
+- CI CPU time. The CPU time of CI is about a quarter below that of commit
+  8efd684, against the aim of a third; the repository's front page,
+  section 6, gives the figures and the pending list holds the aim.
+- Read history through the whole path. The row read_history runs the
+  analog path on the sequencer's read schedule. The same search through
+  the whole path with the synthesised sequencer (make history-path) ran at
+  tt and ff_hot on the normal tap and at tt on both margin steps (read-history
+  notes), not in CI.

@@ -15,6 +15,13 @@ xi_read  iread_m vbench bench_isrc i=20u
 xi_ref   iref_m  vbench bench_isrc i=20u
 vm_read  iread_m iread 0
 vm_ref   iref_m  iref  0
+
+* Output wiring of the bench sources
+* Without it the source's side of each ammeter holds only a drain junction,
+* and ss_cold sample 10 stopped with timestep too small at iread_m 4 ns
+* after the strobe, which left a wrong decision in the transient's last point.
+cw_read  iread_m 0 10f
+cw_ref   iref_m  0 10f
 xi_clamp iclamp  vbench bench_isrc i=20u
 xi_bias  ibias   vbench bench_isrc i=10u
 

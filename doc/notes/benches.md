@@ -190,6 +190,17 @@ a read that started half a period later took 1 % fewer iterations.
   almost no read current. In the CI run on commit 8c71d32 all 120 samples
   ran through.
 
+- In a sign-off run of the bench of section 2 on a clean clone of commit
+  9a441f6, ss_cold sample 10 stopped with timestep too small at iread_m,
+  4 ns after the strobe of its first read. The transient's last point then
+  held a wrong decision (1 where the finished read gives 0), so the sample
+  would have read -0.1 mV in place of 0.3 mV; signoff voided it. The source
+  side of each bench ammeter held only the drain junction of the bench
+  source. With 10 fF of output wiring on iread_m and iref_m the sample runs
+  through and reads 0.3 mV, as it does with a largest step of 0.5 ns, and
+  ss_cold samples 1 to 12 and samples 1 to 4 at the other corners give the
+  same figures as without it.
+
 ## 4 Cost of a simulated microsecond
 
 The runs below are copies of the decks of the CI run on commit 48071c3,

@@ -5,11 +5,10 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 
-from .waves import MeasureError, run_folder
+from .waves import MeasureError, environment_number, run_folder
 
 BOLTZMANN = 1.380649e-23
 C1_UNITS = 8
@@ -55,13 +54,9 @@ def read_quantities(path):
 
 
 def corner_kelvin():
-    text = os.environ.get("SIGNOFF_TEMP")
-    try:
-        celsius = float(text)
-    except (TypeError, ValueError):
-        raise MeasureError("SIGNOFF_TEMP is not set to a number") from None
+    celsius = environment_number("SIGNOFF_TEMP")
     if not -60 <= celsius <= 200:
-        raise MeasureError(f"SIGNOFF_TEMP={text} is not a corner temperature")
+        raise MeasureError(f"SIGNOFF_TEMP={celsius} is not a corner temperature")
     return celsius + 273.15
 
 

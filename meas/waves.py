@@ -93,15 +93,20 @@ def value_at(time, values, when):
     return float(np.interp(when, time, values))
 
 
-def supply_level():
-    """The corner's supply, which signoff gives every run and post script."""
-    text = os.environ.get("SIGNOFF_VDD")
+def environment_number(name):
+    """A number that signoff gives every run and post script in the environment."""
+    text = os.environ.get(name)
     try:
-        level = float(text)
+        return float(text)
     except (TypeError, ValueError):
-        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+        raise MeasureError(f"{name} is not set to a number") from None
+
+
+def supply_level():
+    """The corner's supply."""
+    level = environment_number("SIGNOFF_VDD")
     if not math.isfinite(level) or level <= 0:
-        raise MeasureError(f"SIGNOFF_VDD={text} is not a supply")
+        raise MeasureError(f"SIGNOFF_VDD={level} is not a supply")
     return level
 
 

@@ -408,6 +408,37 @@ ff_hot         233                  0.35                    1.66
 ff_hot_rwcs    232                  0.35                    1.66
 =============  ===================  ======================  ===============
 
+4.2 Read history
+----------------
+
+A read does not depend on the fuse read before it. The read-history figure
+is the trip of a fuse on the normal tap read right after an open fuse minus
+its trip right after an intact fuse, back to back, with the fuse changed
+0.75 period into the second read. An open fuse leaves the iread pin at the
+bench rail and the ladder lifted by the bleeder, so the sequencer holds the
+preamplifier in reset for two periods of SETTLE, and the reset ends after
+both have settled. The table below gives the trips at the fuse node from
+paired bisections at a final step of 0.05 mV, in mV (read-history notes,
+runs with ``signoff sim`` on the extracted preamplifier, without mismatch).
+The whole-path runs with two SETTLE periods were repeated on the sequencer
+as delivered, with the mode register, and gave the same trips.
+
+========================================  ========  ============  ==============  =========
+Run                                       Corner    After open    After intact    History
+========================================  ========  ============  ==============  =========
+whole path, one SETTLE period (before)    tt        4.375         -0.375          4.75
+whole path, one SETTLE period (before)    ff_hot    3.075         -0.525          3.60
+whole path, two SETTLE periods            tt        0.075         0.075           0.00
+whole path, two SETTLE periods            ff_hot    -0.025        -0.175          0.15
+margin low step, whole path               tt        0.075         0.075           0.00
+margin high step, whole path              tt        -0.025        -0.025          0.00
+========================================  ========  ============  ==============  =========
+
+The row read_history (at most 0.2 mV either way, tt and ff_hot) runs the
+same search on the analog path driven with the sequencer's read schedule,
+which gives the whole path's trips within one step; its figures in the
+sign-off run are in the table of section 4.
+
 5 Timing
 ========
 

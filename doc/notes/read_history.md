@@ -149,7 +149,11 @@ state added, and the whole-path decks of that time, which released the
 reset at 275 ns. The sequencer as it stands has both changes: the new state
 takes a spare code of the three state bits, so it keeps 20 flip-flops, and
 it synthesises to 908 transistors. The CI row's deck drives the analog path
-alone and does not depend on either.
+alone and does not depend on either. `make history-path` with
+HISTORY_BENCHES=history_path on the sequencer as it stands (commit a41ecef)
+gave the same trips as section 3: 0.075 and 0.075 mV at tt, -0.025 and
+-0.175 mV at ff_hot (history 0.00 and 0.15 mV), in 2,150 s of CPU for both
+corners.
 
 The rows below come from runs of `.ci/run` on a clean clone of commit
 9a441f6, which holds the two-period SETTLE and the mode register, against
@@ -185,5 +189,3 @@ more condition in the sequencer, and was not done.
   after the change; the remaining input movement after an open fuse, set
   by the iread pin's slew from the bench rail and the ladder's recovery from
   the bleeder current, is the likely rest of the history.
-- The whole-path history decks were not rerun on the sequencer with the
-  mode register and on the decks with the earlier reset release.

@@ -132,7 +132,7 @@ ff_hot_rwcs      ff        1.32 V  125 C        resistors worst case,
 ============================
 
 Every row below was met in the sign-off run that ``.ci/run`` made on a
-clean clone of commit 24dc2d5 (``signoff run signoff/krimar.toml``, SIGNOFF
+clean clone of commit dd99928 (``signoff run signoff/krimar.toml``, SIGNOFF
 PASS), except the stretch goal, which is printed and gates nothing. The
 worst figure over the four corners is given with the corner where it fell.
 "Extracted" means that the bench held the drawn preamplifier with its
@@ -152,13 +152,13 @@ referred to the fuse node as I_read times the error in trip resistance.
      - Netlist
    * - Residual sense offset after CDS at the fuse node, mean plus and minus 3 sigma
      - -3 to 3
-     - -2.23
+     - -1.89
      - mV
      - ff_hot, 30 samples
      - extracted
    * - Residual sense offset, stretch goal (not met)
      - -1.5 to 1.5
-     - -2.23
+     - -1.89
      - mV
      - ff_hot, 30 samples
      - extracted
@@ -186,9 +186,15 @@ referred to the fuse node as I_read times the error in trip resistance.
      -
      - every corner
      - extracted
+   * - Read history: trip right after an open fuse minus trip right after an intact fuse, normal tap
+     - -0.2 to 0.2
+     - 0.125
+     - mV
+     - ff_hot (tt: -0.025)
+     - extracted
    * - Read-enable to latched data, 20 MHz clock, worst enable phase
      - at most 400
-     - 324.7
+     - 374.8
      - ns
      - ss_cold
      - extracted
@@ -200,19 +206,31 @@ referred to the fuse node as I_read times the error in trip resistance.
      - schematic
    * - Preamplifier differential phase margin in the reset phase
      - at least 60
-     - 116.0
+     - 115.4
      - deg
      - ss_cold
      - extracted
    * - Preamplifier CMFB loop phase margin in the reset phase
      - at least 60
-     - 107.0
+     - 105.9
      - deg
      - ss_cold
      - extracted
    * - Preamplifier common-mode loop phase margin while held in reset by rst_n
      - at least 60
-     - 73.8
+     - 74.0
+     - deg
+     - ss_cold
+     - extracted
+   * - Preamplifier differential phase margin in the amplify phase, C2 in the loop
+     - at least 60
+     - 100.9
+     - deg
+     - ff_hot
+     - extracted
+   * - Preamplifier CMFB loop phase margin in the amplify phase, Cs across Cc
+     - at least 60
+     - 80.2
      - deg
      - ss_cold
      - extracted
@@ -224,21 +242,27 @@ referred to the fuse node as I_read times the error in trip resistance.
      - schematic
    * - Output common mode at the first strobe after power-up, against its final value
      - at most 20
-     - 8.64
+     - 8.85
      - mV
      - ff_hot_rwcs
      - extracted
    * - Supply current during continuous reads, bench currents excluded
      - at most 150
-     - 120.4
+     - 117.1
      - uA
      - tt
      - extracted
+   * - Read noise at the fuse node, rms, estimate from .noise (section 4.1)
+     - at most 0.5
+     - 0.349
+     - mV
+     - ff_hot
+     - extracted
    * - Model against transistor trip ratio, largest over the three taps
      - at most 2
-     - 0.80
+     - 0.60
      - %
-     - ss_cold
+     - ff_hot
      - model and extracted
    * - Low tap ratio against the normal tap, nominal devices
      - -0.5 to 0.5
@@ -318,7 +342,7 @@ referred to the fuse node as I_read times the error in trip resistance.
      - ns
      - ff_hot, 10 samples
      - schematic
-   * - Self-checks passed by the sequencer testbench (1174 checks)
+   * - Self-checks passed by the sequencer testbench (8460 checks)
      - 1
      - 1
      -
@@ -338,25 +362,25 @@ referred to the fuse node as I_read times the error in trip resistance.
      - routed sequencer
    * - Setup slack of the sequencer, slow corner, 5 % derate
      - at least 0
-     - 4.14
+     - 4.08
      - ns
      - slow
      - routed sequencer
    * - Hold slack of the sequencer, slow corner
      - at least 0
-     - 0.342
+     - 0.365
      - ns
      - slow
      - routed sequencer
    * - Setup slack of the sequencer, fast corner
      - at least 0
-     - 4.64
+     - 4.62
      - ns
      - fast
      - routed sequencer
    * - Hold slack of the sequencer, fast corner
      - at least 0
-     - 0.111
+     - 0.121
      - ns
      - fast
      - routed sequencer
@@ -367,15 +391,15 @@ node, 30 samples each.
 =============  ======  ======  ===================  ===================
 Corner         Mean    Sigma   Mean minus 3 sigma   Mean plus 3 sigma
 =============  ======  ======  ===================  ===================
-tt             -0.08   0.47    -1.49                1.33
-ss_cold        0.34    0.50    -1.16                1.84
-ff_hot         -0.75   0.49    -2.23                0.72
-ff_hot_rwcs    0.01    0.51    -1.51                1.52
+tt             -0.05   0.48    -1.47                1.38
+ss_cold        0.21    0.56    -1.47                1.89
+ff_hot         -0.38   0.50    -1.89                1.13
+ff_hot_rwcs    -0.33   0.50    -1.85                1.18
 =============  ======  ======  ===================  ===================
 
 The drawn preamplifier alone (``signoff run signoff/preamp.toml``, same
 clone) has zero DRC errors, matches its schematic in LVS, and keeps a
-reset-phase margin of 116.0 degrees at ss_cold.
+reset-phase margin of 115.4 degrees at ss_cold.
 
 4.1 Read noise
 --------------
@@ -393,11 +417,11 @@ and includes the noise of the bench's 3 kOhm input sources, so it errs
 high. The noise is not part of the offset figure above.
 
 The figures below come from ``signoff sim signoff/krimar.toml noise`` at
-the four corners on the extracted preamplifier, not from a sign-off run.
-The row read_noise (at most 0.5 mV at the fuse node, ss_cold and ff_hot)
-was not yet part of the sign-off run of section 4. A fuse nearer than the
-flip band to its part's own trip can read differently on repeated reads
-(the other way on more than one read in a million).
+the four corners on the extracted preamplifier; the row read_noise (at most
+0.5 mV at the fuse node, ss_cold and ff_hot) gave the same 0.24 and 0.35 mV
+in the sign-off run of section 4. A fuse nearer than the flip band to its
+part's own trip can read differently on repeated reads (the other way on
+more than one read in a million).
 
 =============  ===================  ======================  ===============
 Corner         Input (uV rms)       Fuse node (mV rms)      Flip band (mV)
@@ -407,6 +431,22 @@ ss_cold        159                  0.24                    1.14
 ff_hot         233                  0.35                    1.66
 ff_hot_rwcs    232                  0.35                    1.66
 =============  ===================  ======================  ===============
+
+Over many parts the trip of a fuse spreads by the offset and, read after
+read, by the noise. The table below adds the two as independent, with the
+offset sigma of each corner from the sign-off run of section 4. A fuse that
+lies further than the 3 mV offset limit plus the flip band from the nominal
+trip (4.1 to 4.7 mV) reads the same way on every part and every read; the
+fuses at 0.9 and 1.1 R_ref stand 7 to 9 mV from it.
+
+=============  ======================  =====================  ======================
+Corner         Offset sigma (mV)       Noise (mV rms)         Together (mV sigma)
+=============  ======================  =====================  ======================
+tt             0.48                    0.28                   0.56
+ss_cold        0.56                    0.24                   0.61
+ff_hot         0.50                    0.35                   0.61
+ff_hot_rwcs    0.50                    0.35                   0.61
+=============  ======================  =====================  ======================
 
 4.2 Read history
 ----------------
@@ -496,14 +536,15 @@ and the other blocks as schematics with estimated wire loads.
    :width: 70%
 
    Offset at the fuse node over 30 mismatch samples at the corner with the
-   worst mean plus or minus 3 sigma (extracted, CI run on commit 24dc2d5).
+   worst mean plus or minus 3 sigma (extracted, CI run on commit dd99928).
 
 .. figure:: img/preamp_transfer.png
    :width: 70%
 
    Preamplifier differential output at the strobe against the fuse-node
    input of a read, at the four corners without mismatch (extracted,
-   benches/transfer.sp through ``make plots``). The input is I_read times
+   benches/transfer.sp through ``make plots`` on commit 24dc2d5, whose read
+   started with the legs off; not rerun since). The input is I_read times
    the fuse resistance less the trip resistance, so the slope holds the
    bleeder's attenuation of 1.5.
 
@@ -512,9 +553,10 @@ and the other blocks as schematics with estimated wire loads.
 
    A single read of a fuse at 1.1 R_ref on the normal tap, then a margin
    read of a fuse at 1.65 R_ref, from power-up at tt (extracted,
-   benches/waves.sp through ``make plots``). The fuse node and the selected
-   tap follow the taps of the margin read, and pass rises since all three
-   taps read 1.
+   benches/waves.sp through ``make plots`` on commit 24dc2d5, with one
+   SETTLE period and the earlier reset release; not rerun since). The fuse
+   node and the selected tap follow the taps of the margin read, and pass
+   rises since all three taps read 1.
 
 .. figure:: img/trip_temperature.png
    :width: 70%

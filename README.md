@@ -75,50 +75,55 @@ later.
 
 The table below is the specification table that `signoff run
 signoff/krimar.toml` (signoff 1.6c) wrote in `.ci/run` on a clean clone of
-commit 24dc2d5, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and
+commit dd99928, with the corners tt, ss_cold, ff_hot and ff_hot_rwcs and
 fixed-seed mismatch samples for the rows that have them; the last column is
 added here. The preamplifier is drawn, and every bench that holds it
 simulated its extracted netlist (capacitance only). The other blocks are
 schematics with estimated wire loads, and for that reason signoff marks
 those rows "on the schematic". The run ended SIGNOFF PASS, with the stretch
-goal of the offset missed, which gates nothing. The last eighteen rows are
-the project's own. The datasheet gives the same figures by block.
+goal of the offset missed, which gates nothing. The locked rows come first,
+in the order of the lock, and the project's own rows follow from
+read_history on. The datasheet gives the same figures by block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Residual sense offset after CDS, referred to the fuse node, mean plus and minus 3 sigma, extracted preamplifier | at least -3, at most 3 | -2.2309 | mV | ff_hot, 3sigma of 30 samples | -2.2309 | 1.8381 | met on the schematic | extracted preamplifier, other blocks schematic |
-| Stretch goal for the residual sense offset | at least -1.5, at most 1.5 | -2.2309 | mV | ff_hot, 3sigma of 30 samples | -2.2309 | 1.8381 | missed on the schematic (stretch) | extracted preamplifier, other blocks schematic |
-| Fuses at 0.9 and 1.1 times the reference resistor read correctly on the normal tap, applied in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted preamplifier, other blocks schematic |
-| Intact, open and 0.9 and 1.1 times each tap ratio read correctly on all three taps, in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted preamplifier, other blocks schematic |
 | Margin reads return the right data and pass bits for intact, open, and 0.9 and 1.1 times the low and high tap ratios, in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted preamplifier, other blocks schematic |
-| Read-enable to latched data with a 20 MHz clock, worst enable phase | at most 400 | 324.7 | ns | ss_cold | 324.3 | 324.7 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Intact, open and 0.9 and 1.1 times each tap ratio read correctly on all three taps, in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Read-enable to latched data with a 20 MHz clock, worst enable phase | at most 400 | 374.8 | ns | ss_cold | 374.4 | 374.8 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Fuses at 0.9 and 1.1 times the reference resistor read correctly on the normal tap, applied in both orders | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | extracted preamplifier, other blocks schematic |
 | Largest voltage across the fuse for any fuse from intact to open, during reads | at most 0.3 | 0.26034 | V | ff_hot_rwcs | 0.22634 | 0.26034 | met on the schematic | schematic |
-| Preamplifier differential loop phase margin in the reset phase | at least 60 | 115.97 | deg | ss_cold | 115.97 | 115.97 | met on the schematic | extracted preamplifier, other blocks schematic |
-| Preamplifier common-mode feedback loop phase margin in the reset phase | at least 60 | 107.01 | deg | ss_cold | 107.01 | 109.76 | met on the schematic | extracted preamplifier, other blocks schematic |
-| Preamplifier common-mode loop phase margin while the preamplifier is held in reset by rst_n, outputs tied to the CMFB gate | at least 60 | 73.755 | deg | ss_cold | 73.755 | 101.82 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Preamplifier differential loop phase margin in the reset phase | at least 60 | 115.37 | deg | ss_cold | 115.37 | 115.37 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Preamplifier common-mode feedback loop phase margin in the reset phase | at least 60 | 105.89 | deg | ss_cold | 105.89 | 108.77 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Preamplifier common-mode loop phase margin while the preamplifier is held in reset by rst_n, outputs tied to the CMFB gate | at least 60 | 74.012 | deg | ss_cold | 74.012 | 102.03 | met on the schematic | extracted preamplifier, other blocks schematic |
 | Phase margin of the clamp gate buffer loop of the sense legs, loaded by the clamp gates | at least 60 | 66.23 | deg | ff_hot | 66.23 | 91.8 | met on the schematic | schematic |
-| Average supply current during continuous reads, bench read, reference and bias currents excluded | at most 150 | 120.44 | uA | tt | 120.44 | 120.44 | met on the schematic | extracted preamplifier, other blocks schematic |
-| Largest difference between model and transistor trip ratio over the three taps | at most 2 | 0.7979 | % | ss_cold | 0.2516 | 0.7979 | met on the schematic | model against the extracted preamplifier and schematics |
+| Average supply current during continuous reads, bench read, reference and bias currents excluded | at most 150 | 117.13 | uA | tt | 117.13 | 117.13 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Largest difference between model and transistor trip ratio over the three taps | at most 2 | 0.5998 | % | ff_hot | 0.3958 | 0.5998 | met on the schematic | model against the extracted preamplifier and schematics |
 | Share of self-checks passed by the sequencer testbench | at least 1 | 1 |  | tt | 1 | 1 | met | sequencer RTL and model |
 | Share of sequencer output bits known after reset | at least 1 | 1 |  | tt | 1 | 1 | met | sequencer RTL and synthesised cells |
 | Detailed-route violations of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
-| Setup slack of the routed sequencer, slow corner | at least 0 | 4.1382 | ns | tt | 4.1382 | 4.1382 | met | routed sequencer |
-| Hold slack of the routed sequencer, slow corner | at least 0 | 0.3417 | ns | tt | 0.3417 | 0.3417 | met | routed sequencer |
-| Setup slack of the routed sequencer, fast corner | at least 0 | 4.6421 | ns | tt | 4.6421 | 4.6421 | met | routed sequencer |
-| Hold slack of the routed sequencer, fast corner | at least 0 | 0.1111 | ns | tt | 0.1111 | 0.1111 | met | routed sequencer |
-| Preamplifier output common mode at the first strobe after the earliest reset release from power-up, against its final value | at most 20 | 8.6428 | mV | ff_hot_rwcs | 0.061812 | 8.6428 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Setup slack of the routed sequencer, slow corner | at least 0 | 4.08 | ns | tt | 4.08 | 4.08 | met | routed sequencer |
+| Hold slack of the routed sequencer, slow corner | at least 0 | 0.3653 | ns | tt | 0.3653 | 0.3653 | met | routed sequencer |
+| Setup slack of the routed sequencer, fast corner | at least 0 | 4.6211 | ns | tt | 4.6211 | 4.6211 | met | routed sequencer |
+| Hold slack of the routed sequencer, fast corner | at least 0 | 0.1212 | ns | tt | 0.1212 | 0.1212 | met | routed sequencer |
+| Residual sense offset after CDS, referred to the fuse node, mean plus and minus 3 sigma, extracted preamplifier | at least -3, at most 3 | -1.888 | mV | ff_hot, 3sigma of 30 samples | -1.888 | 1.8871 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Stretch goal for the residual sense offset | at least -1.5, at most 1.5 | -1.888 | mV | ff_hot, 3sigma of 30 samples | -1.888 | 1.8871 | missed on the schematic (stretch) | extracted preamplifier, other blocks schematic |
+| Trip of a fuse on the normal tap read right after an open fuse minus that right after an intact fuse, back-to-back reads, at the fuse node | at least -0.2, at most 0.2 | 0.125 | mV | ff_hot | -0.025 | 0.125 | met on the schematic | extracted preamplifier, other blocks schematic |
+| Preamplifier output common mode at the first strobe after the earliest reset release from power-up, against its final value | at most 20 | 8.8483 | mV | ff_hot_rwcs | 0.041921 | 8.8483 | met on the schematic | extracted preamplifier, other blocks schematic |
 | Gap from the fall of phi1 to the rise of phi2 | at least 0.5, at most 3 | 0.9232 | ns | ff_hot | 0.9232 | 1.6493 | met on the schematic | schematic |
 | Gap from the fall of phi2 to the rise of phi1 | at least 0.5, at most 3 | 0.9231 | ns | ff_hot | 0.9231 | 1.6492 | met on the schematic | schematic |
 | phi1a falls ahead of phi1 | at least 0.3 | 0.4243 | ns | ff_hot | 0.4243 | 0.4968 | met on the schematic | schematic |
 | phi2a falls ahead of phi2 | at least 0.3 | 0.4244 | ns | ff_hot | 0.4244 | 0.4969 | met on the schematic | schematic |
 | lclk rises ahead of the fall of phi2, so the strobe and its kickback come while the amplify loop is closed | at least 0.5 | 1.4577 | ns | ff_hot | 1.4577 | 1.9759 | met on the schematic | schematic |
+| Preamplifier differential loop phase margin in the amplify phase, C2 in the loop | at least 60 | 100.9 | deg | ff_hot | 100.9 | 102.2 | met on the schematic | extracted preamplifier |
+| Preamplifier common-mode feedback loop phase margin in the amplify phase, Cs across Cc | at least 60 | 80.24 | deg | ss_cold | 80.24 | 89.51 | met on the schematic | extracted preamplifier |
+| Preamplifier read noise at the fuse node, rms, estimated from .noise in both phases plus the kT/C of the summing-node islands | at most 0.5 | 0.3494 | mV | ff_hot | 0.2391 | 0.3494 | met on the schematic | extracted preamplifier |
 | StrongARM input offset sigma at the preamplifier output common mode, its budget in the sense offset | at most 3 | 2.6541 | mV | ff_hot, sigma of 20 samples | 1.3693 | 2.6541 | met on the schematic | schematic |
 | Mean StrongARM input offset over the same samples | at least -1, at most 1 | 0.39063 | mV | ff_hot, mean of 20 samples | 0.26563 | 0.39063 | met on the schematic (stretch) | schematic |
-| Gap from the fall of phi1 to the rise of phi2, every mismatch sample | at least 0.5, at most 3 | 0.91012 | ns | ff_hot sample 4 | 0.91012 | 1.676 | met on the schematic | schematic |
-| Gap from the fall of phi2 to the rise of phi1, every mismatch sample | at least 0.5, at most 3 | 0.9086 | ns | ff_hot sample 1 | 0.9086 | 1.6662 | met on the schematic | schematic |
-| phi1a falls ahead of phi1, every mismatch sample | at least 0.3 | 0.4016 | ns | tt sample 8 | 0.4016 | 0.54577 | met on the schematic | schematic |
-| phi2a falls ahead of phi2, every mismatch sample | at least 0.3 | 0.40558 | ns | tt sample 5 | 0.40558 | 0.51829 | met on the schematic | schematic |
-| lclk rises ahead of the fall of phi2, every mismatch sample | at least 0.5 | 1.4461 | ns | ff_hot sample 5 | 1.4461 | 2.0398 | met on the schematic | schematic |
+| Gap from the fall of phi1 to the rise of phi2, every mismatch sample | at least 0.5, at most 3 | 0.90912 | ns | ff_hot sample 4 | 0.90912 | 1.6698 | met on the schematic | schematic |
+| Gap from the fall of phi2 to the rise of phi1, every mismatch sample | at least 0.5, at most 3 | 0.90891 | ns | ff_hot sample 1 | 0.90891 | 1.6656 | met on the schematic | schematic |
+| phi1a falls ahead of phi1, every mismatch sample | at least 0.3 | 0.40222 | ns | tt sample 8 | 0.40222 | 0.5464 | met on the schematic | schematic |
+| phi2a falls ahead of phi2, every mismatch sample | at least 0.3 | 0.40572 | ns | ff_hot sample 5 | 0.40572 | 0.51833 | met on the schematic | schematic |
+| lclk rises ahead of the fall of phi2, every mismatch sample | at least 0.5 | 1.4458 | ns | ff_hot sample 5 | 1.4458 | 2.0395 | met on the schematic | schematic |
 | Low tap ratio (0.75) against the same ladder's normal tap, nominal devices | at least -0.5, at most 0.5 | 0.027829 | % | ff_hot | 3.833e-05 | 0.027829 | met on the schematic | schematic |
 | High tap ratio (1.5) against the same ladder's normal tap, nominal devices | at least -0.5, at most 0.5 | -0.032823 | % | ff_hot | -0.032823 | -0.00011499 | met on the schematic | schematic |
 | Sigma of the low tap ratio (0.75) against the same ladder's normal tap | at most 0.3 | 0.086621 | % | tt, sigma of 30 samples | 0.086621 | 0.086621 | met on the schematic | schematic |
@@ -127,21 +132,24 @@ the project's own. The datasheet gives the same figures by block.
 
 The offset figures of that run, from the logs of its 120 samples, are given
 below in mV at the fuse node. The 3 mV limit holds at every corner, by
-0.77 mV at ff_hot. The 1.5 mV stretch is met at tt only; the attempts at it
-are in the preamplifier notes, section 6.
+1.11 mV at ss_cold and ff_hot. The 1.5 mV stretch is met at tt only; the
+attempts at it are in the preamplifier notes, section 6. The offset bench
+now takes R_ref from the ladder node below the tap switch, which moved the
+corner means by up to 0.4 mV against the earlier runs (bench notes,
+section 2).
 
 | Corner | Samples | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma |
 |---|---|---|---|---|---|
-| tt | 30 | -0.08 | 0.47 | -1.49 | 1.33 |
-| ss_cold | 30 | 0.34 | 0.50 | -1.16 | 1.84 |
-| ff_hot | 30 | -0.75 | 0.49 | -2.23 | 0.72 |
-| ff_hot_rwcs | 30 | 0.01 | 0.51 | -1.51 | 1.52 |
+| tt | 30 | -0.05 | 0.48 | -1.47 | 1.38 |
+| ss_cold | 30 | 0.21 | 0.56 | -1.47 | 1.89 |
+| ff_hot | 30 | -0.38 | 0.50 | -1.89 | 1.13 |
+| ff_hot_rwcs | 30 | -0.33 | 0.50 | -1.85 | 1.18 |
 
 `signoff run signoff/preamp.toml` on the same clone ends SIGNOFF PASS: DRC
 clean, LVS matched, and the reset-phase margin of the extracted preamplifier
-alone 116.0 degrees at ss_cold (limit 60). Every row of the specification
-has a running bench. signoff/pending holds the CI-time aim and one finding of
-the sequencer testbench that is not mended yet, with their reasons.
+alone 115.4 degrees at ss_cold (limit 60). Every row of the specification
+has a running bench. signoff/pending holds the four leaves that are not
+drawn yet, the 16-fuse bank, and the CPU aim of CI, with their reasons.
 
 ## 3 Use
 
@@ -210,44 +218,41 @@ that failed is on the pending list.
 
 ## 6 Run times
 
-The times below were measured in the clean-clone run on commit 24dc2d5, on
-8 cores with one ngspice thread a run, every bench that holds the
-preamplifier on its extracted netlist. A bench's time is that of one run at
-tt, taken from its run folder, with the other runs of the sign-off sharing
-the machine. The run on commit 8b35f3f took 2047 s in all, with the same
-benches about 10 % quicker, and the run on 01854b8, whose design is that of
-24dc2d5, took 2295 s.
+`.ci/run` prints the CPU time of all its children (bash's `times`) and its
+wall time. On a clean clone of commit dd99928, on this 8-core machine with
+one ngspice thread a run, it took 1473 s of wall time (24.6 minutes) and
+10,144 s of user and 39 s of system CPU time, about 10,200 s. On two cores
+that is about 85 minutes of simulation, plus the build and the tests. The
+30-minute aim on 8 cores holds.
 
-| Run | Time |
-|---|---|
-| offset, one mismatch sample (operating point and 4 reads of 260 ns; 8 reads for 3 of the 120) | 51 s mean over 120 samples (46 to 100 s) |
-| margin (8 margin reads back to back, 5.5 us) | 1310 s |
-| taps (15 reads back to back, 4.1 us) | 1006 s |
-| read (4 reads, 2.1 us) | 486 s |
-| latency (single and margin read, 1.9 us) | 432 s |
-| supply (continuous reads, 1.7 us) | 423 s |
-| model (block characterisation, model and transistor trip search on three taps) | 233 s |
-| flow (sequencer through OpenROAD to detailed routing, one thread) | 88 s |
-| stability, clockgen, clamp | 59 s, 31 s, 6 s |
-| sequencer, reset, buffer, latch_offset, clock_phases, tap_ratio, one run | under 6 s each |
-| `signoff run signoff/krimar.toml`, all corners, samples and the three planted faults | 2110 s wall |
-| `signoff run signoff/preamp.toml` | 70 s wall |
-| `.ci/run` as a whole | 2189 s wall (36.5 min) |
+The same work on commit 8efd684 costs about 13,200 s of CPU on this
+machine. That figure is not from a second whole CI run: the old and new
+decks were timed side by side at tt and multiplied by the run counts of the
+configuration (bench notes, section 5), which gives 15,100 s for the old
+benches and 11,700 s for the new ones under that load, and the old sum is
+scaled by the ratio of the measured 10,200 s to the new sum. The new CI is
+about 23 % cheaper, short of the aim of a third, which stays on the pending
+list (ci_cpu). The offset bench and the whole-path benches became cheaper,
+but the two-period SETTLE that mends the read history lengthens every read
+step by a period, and the read_history, amplify-phase and noise rows were
+added.
 
-CI misses its aim of 30 minutes by 4 to 9 minutes. signoff starts the runs
-in the order of the rows of the locked limits, where the offset rows come
-first, so the 120 offset samples held all 8 cores for the first 13 minutes,
-and the margin bench, the longest single run, started only then and set the
-end of the run 22 minutes later. The order of the benches in
-signoff/krimar.toml does not change this. The model, sequencer, reset and
-flow benches ran beside the margin bench and did not lengthen the run. The
-CPU time of all runs is about 14,300 s, which 8 cores would share in
-30 minutes if the margin bench started first. The benches that carry the
-sequencer as kit cells cost about 210 to 240 s of CPU a simulated
-microsecond, four to five times the offset bench, which drives the analog
-path without it. The margin, taps, read, latency and supply benches hold
-45 % of the CPU time, and the offset samples 43 %.
+The table below gives each bench's share of that CI run, from the start and
+end times of its run folders, with other runs sharing the machine.
 
-The settings of ngspice that would shorten a simulated microsecond either
-moved the offset figures or stopped a deck with timestep too small (bench
-notes, section 4), so the aim stands unmet on the pending list (ci_time).
+| Bench | Runs | Time a run | Share |
+|---|---|---|---|
+| offset (operating point and 4 reads of 160 ns; 8 reads for 1 of the 120) | 120 | 31.5 s | 36.5 % |
+| read (4 reads, 1.84 us) | 4 | 353 s | 13.6 % |
+| latency (single and margin read, 1.59 us) | 4 | 329 s | 12.7 % |
+| margin (8 margin reads back to back, 6.29 us) | 1 | 1161 s | 11.2 % |
+| taps (15 reads back to back, 4.54 us) | 1 | 864 s | 8.3 % |
+| model (block characterisation, model and transistor trip search on three taps) | 4 | 126 s | 4.9 % |
+| history (paired bisection on the analog path, 5.2 us) | 2 | 201 s | 3.9 % |
+| supply (continuous reads, 1.31 us) | 1 | 238 s | 2.3 % |
+| stability, clockgen, flow | 4, 4, 1 | 54 s, 25 s, 68 s | 3.8 % |
+| latch_offset, clock_phases, tap_ratio, amplify_loops, noise, clamp, buffer, sequencer, reset | | under 6 s each | 3.0 % |
+
+signoff starts the runs in the order of the rows, and the lock lists the
+longest single runs first, so the margin bench (19 minutes) starts at once
+and the 120 offset samples fill the other cores around it.

@@ -99,7 +99,7 @@ The figures of both benches are listed below.
 | ff_hot | 66.2 | 15.71 | 113.9 | 105.1 | 98.3 | 25.8 | 0.66 | 0.543, 0.665 | 83.0 |
 | ff_hot_rwcs | 57.7 | 15.76 | 115.5 | 105.4 | 97.8 | 26.4 | 0.72 | 0.542, 0.598 | 80.0 |
 
-cm_settle_mv is taken with the reset released 300 ns after power-up, the earliest that the sequencer can end its first SETTLE cycle.
+cm_settle_mv is taken with the reset released 300 ns after power-up, 50 ns before the earliest end of the sequencer's first SETTLE (two periods since the read-history mend).
 
 The same bench on the extracted preamplifier (the layout of the layout notes, capacitance only, `signoff sim signoff/krimar.toml stability` at the four corners, which simulates the preamplifier's layout key) gives the figures below, with the oref divider of 6.25 kOhm units (section 7) and the 7 fF load. The loop margins hold, and cm_settle_mv meets its 20 mV limit at every corner.
 

@@ -538,23 +538,17 @@ module krimar_seq_tb;
         pulse_read({name, ".next"}, margin, 2'b00, 2.0 - ratio);
     endtask
 
-    // tap_sel and margin_en moved once, near one clock edge of a read
+    // A one-period read whose pins or read_en move near one clock edge
     // half counts half-periods from the rising edge before read_en rises.
-    task automatic pins_at_edge(input string name, input logic margin, input logic [1:0] choice,
-                                input logic new_margin, input logic [1:0] new_choice,
-                                input real ratio, input int half, input real offset);
+    task automatic start_pulse_read(input logic margin, input logic [1:0] choice, input real ratio);
         begin_scenario();
         set_fuse(ratio);
         raise_enable(0.1);
         margin_en = margin;
         tap_sel   = choice;
-        fork
-            begin
-                #(PERIOD);
-                read_en = 1'b0;
-            end
-            set_pins_at(enable_edge + half * PERIOD / 2 + offset, new_margin, new_choice);
-        join
+    endtask
+
+    task automatic finish_pulse_read(input string name, input real ratio);
         wait_idle(name);
         predict_reads(ratio);
         judge(name);
@@ -562,14 +556,25 @@ module krimar_seq_tb;
         judge_schedule(name);
     endtask
 
+    // tap_sel and margin_en moved once, near one clock edge of a read
+    task automatic pins_at_edge(input string name, input logic margin, input logic [1:0] choice,
+                                input logic new_margin, input logic [1:0] new_choice,
+                                input real ratio, input int half, input real offset);
+        start_pulse_read(margin, choice, ratio);
+        fork
+            begin
+                #(PERIOD);
+                read_en = 1'b0;
+            end
+            set_pins_at(enable_edge + half * PERIOD / 2 + offset, new_margin, new_choice);
+        join
+        finish_pulse_read(name, ratio);
+    endtask
+
     // A second one-period read_en pulse near one clock edge of a read
     task automatic enable_at_edge(input string name, input logic margin, input logic [1:0] choice,
                                   input real ratio, input int half, input real offset);
-        begin_scenario();
-        set_fuse(ratio);
-        raise_enable(0.1);
-        margin_en = margin;
-        tap_sel   = choice;
+        start_pulse_read(margin, choice, ratio);
         fork
             begin
                 #(PERIOD);
@@ -577,11 +582,7 @@ module krimar_seq_tb;
             end
             pulse_enable_at(enable_edge + half * PERIOD / 2 + offset);
         join
-        wait_idle(name);
-        predict_reads(ratio);
-        judge(name);
-        judge_latency(name);
-        judge_schedule(name);
+        finish_pulse_read(name, ratio);
     endtask
 
     // tap_sel and margin_en moved to random values near every clock edge

@@ -349,8 +349,10 @@ review of the bank plan, which concerns the path as built.
        environment where python3 refuses installs, ``make run`` says what it
        runs, and ``make help`` lists the targets. The integration items
        belong to the macro.
-     - ``make kit`` with PDK_ROOT set to a folder without the kit; the
-       set-up script run on the system Python.
+     - tests/test_setup.py: the kit check stops PDK_ROOT=nokit and no
+       netlist is left; the set-up script installs nothing that is there.
+       The set-up script was run once on the system Python 3.13, where it
+       made .venv and installed pytest.
    * - B7
      - A read remembered the fuse read before it: at tt the trip right
        after an open fuse lay 4.75 mV above the trip right after an intact

@@ -222,8 +222,10 @@ that failed is on the pending list.
 wall time. On a clean clone of commit dd99928, on this 8-core machine with
 one ngspice thread a run, it took 1473 s of wall time (24.6 minutes) and
 10,144 s of user and 39 s of system CPU time, about 10,200 s. On two cores
-that is about 85 minutes of simulation, plus the build and the tests. The
-30-minute aim on 8 cores holds.
+that is about 85 minutes of simulation, plus the build and the tests. A
+second run on commit c1763c3, whose circuits, decks and figures are those of
+dd99928, took 1461 s and 10,406 s of CPU. The 30-minute aim on 8 cores
+holds.
 
 The same work on commit 8efd684 costs about 13,200 s of CPU on this
 machine. That figure is not from a second whole CI run: the old and new

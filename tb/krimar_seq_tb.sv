@@ -548,6 +548,11 @@ module krimar_seq_tb;
         tap_sel   = choice;
     endtask
 
+    task automatic release_enable();
+        #(PERIOD);
+        read_en = 1'b0;
+    endtask
+
     task automatic finish_pulse_read(input string name, input real ratio);
         wait_idle(name);
         predict_reads(ratio);
@@ -562,10 +567,7 @@ module krimar_seq_tb;
                                 input real ratio, input int half, input real offset);
         start_pulse_read(margin, choice, ratio);
         fork
-            begin
-                #(PERIOD);
-                read_en = 1'b0;
-            end
+            release_enable();
             set_pins_at(enable_edge + half * PERIOD / 2 + offset, new_margin, new_choice);
         join
         finish_pulse_read(name, ratio);
@@ -576,10 +578,7 @@ module krimar_seq_tb;
                                   input real ratio, input int half, input real offset);
         start_pulse_read(margin, choice, ratio);
         fork
-            begin
-                #(PERIOD);
-                read_en = 1'b0;
-            end
+            release_enable();
             pulse_enable_at(enable_edge + half * PERIOD / 2 + offset);
         join
         finish_pulse_read(name, ratio);
